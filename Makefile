@@ -1,0 +1,44 @@
+# spotvolt build
+
+CELLS := input_switch vtc_core bias detector tdc_ring
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlist demo capture-run test test-measure signoff clean
+
+all: netlist rtl synth demo
+
+# Leaf netlists from the schematics
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch scripts/netlist_cell.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/netlist_cell.tcl $< $@
+
+# Short staircase at the typical corner
+demo: netlist rtl
+	tclsh scripts/demo.tcl
+
+# Capture timing on the synthesised control, outside CI
+capture-run: netlist rtl synth
+	tclsh scripts/capture_run.tcl
+
+# Tests, then the sign-off of every configuration
+test: netlist rtl synth test-measure test-rtl signoff
+
+test-measure:
+	tclsh tests/test_measure.tcl
+
+signoff: netlist rtl synth
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# Block fragments
+include mk/control.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+spotvolt noise, sink at mid-ramp and detector at its trip
+
+.param vdd=1.2 vdig=1.2
+
+* Front end in its ramp state: SIN open, SGND closed, PCH off, DCG on
+xswitch vin c2b sin sgnd vdd 0 input_switch
+xcore x c2b pch_b dcg isink vdd 0 vtc_core
+xbias iref isink mode en vdd 0 bias
+xload x start_load stop_load tin_load vdd 0 detector
+vsupply vdd 0 {vdd}
+vinput vin 0 0.5
+vsin sin 0 0
+vsgnd sgnd 0 {vdig}
+vpch pch_b 0 {vdig}
+vdcg dcg 0 {vdig}
+ven en 0 {vdig}
+vmode mode 0 0
+vstart_load start_load 0 0
+vstop_load stop_load 0 0
+iref 0 iref dc 10u
+
+* Hold X at mid-ramp and sense its current as a voltage
+vx x 0 dc {vdd / 2 + 0.125} ac 1
+hsense sense 0 vx 1
+
+* One capacitor unit alone, for C2
+xunit unit 0 cap_cmim w=12.9u l=12.9u
+vunit unit 0 dc 0 ac 1
+
+* Detector alone, X from a source
+xdetector xd start_detector stop_detector tin_detector vdd 0 detector
+vxd xd 0 dc {vdd} ac 1
+vstart_detector start_detector 0 0
+vstop_detector stop_detector 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* Supply levels as vectors
+op
+let half = 0.5 * v(vdd)
+set half = "$&half"
+let logic = v(sgnd)
+set logic = "$&logic"
+let supply = v(vdd)
+echo "noise_param supply_v $&supply"
+
+* Capacitances at 1 MHz from the imaginary current
+ac lin 1 1meg 1meg
+let ctot = abs(imag(i(vx))) / (2 * pi * 1e6)
+let cunit = abs(imag(i(vunit))) / (2 * pi * 1e6)
+echo "noise_param ctot_f $&ctot"
+echo "noise_param cunit_f $&cunit"
+
+* Trip of the detector and its gain there
+dc vxd 0 1.32 1m
+meas dc trip_v find v(xd) when v(xdetector.trip_b) = $half
+let slope = deriv(v(xdetector.trip))
+meas dc gain find slope when v(xdetector.trip_b) = $half
+echo "noise_param trip_v $&trip_v"
+echo "noise_param gain $&gain"
+set trip = "$&trip_v"
+alter vxd dc = $trip
+
+* Detector output noise at the trip
+* Each noise analysis makes a spectrum plot and a totals plot
+noise v(xdetector.trip) vxd dec 20 1k 10g
+setplot noise1
+wrdata noise_detector.txt onoise_spectrum
+
+* Sink noise into X in both modes
+alter vmode dc = 0
+op
+let current = abs(i(vx))
+echo "noise_param current_fast $&current"
+noise v(sense) vx dec 20 1k 10g
+setplot noise3
+wrdata noise_sink_fast.txt onoise_spectrum
+alter vmode dc = $logic
+op
+let current = abs(i(vx))
+echo "noise_param current_precise $&current"
+noise v(sense) vx dec 20 1k 10g
+setplot noise5
+wrdata noise_sink_precise.txt onoise_spectrum
+.endc
+.end

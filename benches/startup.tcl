@@ -1,0 +1,63 @@
+# Whole-channel start-up after enable and mode changes
+
+source [file join [file dirname [info script]] .. scripts channel.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "startup: $name is not set; run this bench through signoff"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set supply $env(SIGNOFF_VDD)
+set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}]
+
+# The longest ramp is the most sensitive to an unsettled sink
+set input 0.1
+set release 20e-9
+set enable 203.1e-9
+set segment 2.6e-6
+
+# Run one start-up sequence and return its words
+proc run {name mode changes stop} {
+    global folder supply logic input release enable env
+    set options [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) control cosim \
+        stop $stop vin [list $input {}] rst_n [list 0 [list [list $release 1]]] \
+        en [list 0 [list [list $enable 1]]] mode [list $mode $changes] samples {} saves "" probes {} grid 1]
+    channel::simulate $folder $name [channel::deck "spotvolt start-up, $name" $options]
+    return [channel::grid_words [file join $folder words.txt] $logic]
+}
+
+# Time to the first valid code after an event, in us
+proc settle {words event finish mode} {
+    set inside [lmap word $words {expr {[lindex $word 0] < $finish ? $word : [continue]}}]
+    set hold [expr {3 * [channel::conversion $mode]}]
+    return [expr {1e6 * [measure::first_valid $inside $event 2 $hold]}]
+}
+
+if {[catch {
+    # EN from power-down in fast mode, then MODE to precise and back
+    set to_precise [expr {$enable + $segment}]
+    set to_fast [expr {$to_precise + $segment}]
+    set finish [expr {$to_fast + $segment}]
+    set words [run fast_enable 0 [list [list $to_precise 1] [list $to_fast 0]] $finish]
+    set enable_fast [settle $words $enable $to_precise 0]
+    set mode_precise [settle $words $to_precise $to_fast 1]
+    set mode_fast [settle $words $to_fast $finish 0]
+
+    # EN from power-down in precise mode
+    set words [run precise_enable 1 {} [expr {$enable + $segment}]]
+    set enable_precise [settle $words $enable [expr {$enable + $segment}] 1]
+} message]} {
+    puts stderr "startup: $message"
+    exit 1
+}
+
+channel::say [format "enable: fast %.3f us, precise %.3f us; mode: to precise %.3f us, to fast %.3f us" \
+    $enable_fast $enable_precise $mode_precise $mode_fast]
+puts [format "enable_us = %.4f" [expr {max($enable_fast, $enable_precise)}]]
+puts [format "mode_us = %.4f" [expr {max($mode_precise, $mode_fast)}]]
+puts [format "enable_fast_us = %.4f" $enable_fast]
+puts [format "enable_precise_us = %.4f" $enable_precise]
+puts [format "mode_to_precise_us = %.4f" $mode_precise]
+puts [format "mode_to_fast_us = %.4f" $mode_fast]

@@ -1,0 +1,113 @@
+spotvolt VTC transfer testbench
+
+.param vdd=1.2 vdig=1.2
+.csparam supply={vdd}
+.csparam logic={vdig}
+
+* Tighten the tolerance, because the ramps are compared to a few ps
+.option reltol=1e-4
+
+* Supply the channel
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+
+* Drive the fast-mode phases
+ven en 0 {vdig}
+vmode mode 0 0
+vpch pch_b 0 pulse(0 {vdig} 1512.5n 100p 100p 37.4n 50n)
+vsin sin 0 pulse({vdig} 0 1515.6n 100p 100p 34.8n 50n)
+vsgnd sgnd 0 pulse(0 {vdig} 1518.75n 100p 100p 31.15n 50n)
+vstart start 0 pulse(0 {vdig} 1525n 100p 100p 24.9n 50n)
+vdcg dcg 0 pulse(0 {vdig} 1525n 100p 100p 24.9n 50n)
+vstop stop 0 pulse({vdig} 0 1518.75n 100p 100p 31.15n 50n)
+
+* Step the input while SIN is open
+vsource source 0 pwl(
++ 0 0.1  1530n 0.100  1531n 0.125  1580n 0.125  1581n 0.150  1630n 0.150
++ 1631n 0.175  1680n 0.175  1681n 0.200  1730n 0.200  1731n 0.225  1780n 0.225
++ 1781n 0.250  1830n 0.250  1831n 0.275  1880n 0.275  1881n 0.300  1930n 0.300
++ 1931n 0.325  1980n 0.325  1981n 0.350  2030n 0.350  2031n 0.375  2080n 0.375
++ 2081n 0.400  2130n 0.400  2131n 0.425  2180n 0.425  2181n 0.450  2230n 0.450
++ 2231n 0.475  2280n 0.475  2281n 0.500  2330n 0.500  2331n 0.525  2380n 0.525
++ 2381n 0.550  2430n 0.550  2431n 0.575  2480n 0.575  2481n 0.600  2530n 0.600
++ 2531n 0.625  2580n 0.625  2581n 0.650  2630n 0.650  2631n 0.675  2680n 0.675
++ 2681n 0.700  2730n 0.700  2731n 0.725  2780n 0.725  2781n 0.750  2830n 0.750
++ 2831n 0.775  2880n 0.775  2881n 0.800  2930n 0.800  2931n 0.825  2980n 0.825
++ 2981n 0.850  3030n 0.850  3031n 0.875  3080n 0.875  3081n 0.900  3130n 0.900
++ 3131n 0.000)
+rsource source vin 1k
+
+* Build the front end
+xswitch vin c2b sin sgnd vdd vss input_switch
+xcore x c2b pch_b dcg isink vdd vss vtc_core
+xbias iref isink mode en vdd vss bias
+xdetector x start stop tin vdd vss detector
+
+* Load TIN with the ring input (estimate)
+ctin tin 0 10f
+
+* Hold a lone detector in reset for the trip sweep
+vsweep sweep 0 0
+xtrip sweep vss vdd tin_alone vdd vss detector
+
+.control
+set num_threads=1
+let half_supply = supply / 2
+let half_logic = logic / 2
+
+* Find the trip of the lone detector
+echo "vtc: sweeping the lone detector"
+save v(xtrip.trip)
+dc vsweep 0 $&supply 0.5m
+meas dc trip_v when v(xtrip.trip)=$&half_supply
+let found = 0
+let found = trip_v * 0 + 1
+if found = 0
+  echo "vtc: the lone detector never trips"
+  quit 1
+end
+let headroom = (supply - 0.45 - trip_v) * 1000
+echo "headroom_mv = $&headroom"
+
+* Run the 34 conversions
+echo "vtc: converting 33 inputs and 0 V"
+save v(dcg) v(start) v(tin)
+tran 0.2n 3210n
+
+* Report each ramp, and stop on a missed trip
+let n = 0
+while n < 34
+  let k = n + 1
+  unlet t_discharge t_trip
+  meas tran t_discharge when v(dcg)=$&half_logic rise=$&k
+  meas tran t_trip when v(tin)=$&half_supply fall=$&k
+  let ramp = -1
+  let ramp = (t_trip - t_discharge) * 1e9
+  if ramp < 0 or ramp > 25.5
+    echo "vtc: conversion $&n has no trip within its window"
+    quit 1
+  end
+  if n < 33
+    let input = 0.1 + 0.025 * n
+    echo "vtc_point $&input $&ramp"
+  end
+  if n = 0
+    echo "ramp_max_ns = $&ramp"
+  end
+  let n = n + 1
+end
+
+* Time START to TIN fall at 0 V
+unlet t_start
+meas tran t_start when v(start)=$&half_logic rise=34
+let ramp_zero = -1
+let ramp_zero = (t_trip - t_start) * 1e9
+if ramp_zero < 0
+  echo "vtc: no START edge for the 0 V conversion"
+  quit 1
+end
+echo "ramp_zero_ns = $&ramp_zero"
+.endc
+
+.end

@@ -1,0 +1,150 @@
+# Measurement tests
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set passed 0
+set failed 0
+
+# Record one check
+proc check {name ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name $detail"
+    }
+}
+
+# Check a value against a known answer
+proc near {name value expected tolerance} {
+    check $name [expr {abs($value - $expected) <= $tolerance}] "got $value, expected $expected"
+}
+
+# Check that a call fails
+proc fails {name script} {
+    check $name [catch {uplevel 1 $script}] "did not fail"
+}
+
+puts "measure: words and levels"
+near "word of 1 0 1 1" [measure::word {1 0 1 1}] 13 0
+near "word of 0 0 0 0 0 0 0 0 0 0 0 1" [measure::word {0 0 0 0 0 0 0 0 0 0 0 1}] 2048 0
+fails "word with an unknown bit" {measure::word {1 x 0}}
+near "level high" [measure::level 1.19 1.2] 1 0
+near "level low" [measure::level 0.01 1.2] 0 0
+fails "level between the rails" {measure::level 0.6 1.2}
+fails "level not a number" {measure::level nan? 1.2}
+
+puts "measure: least step"
+set inputs {0.0 0.1 0.2 0.3 1.2}
+near "least step rising" [measure::least_step $inputs {10 20 35 37 50} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9] 2 0
+near "least step, smaller step first" [measure::least_step $inputs {10 12 35 50 60} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9] 2 0
+near "least step, smaller step last" [measure::least_step $inputs {10 30 45 50 52} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9] 2 0
+near "least step falling code" [measure::least_step $inputs {10 20 15 37 50} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9] -5 0
+near "least step in any input order" [measure::least_step {0.2 0.0 1.2 0.1 0.3} {35 10 50 20 37} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9] 2 0
+near "least step, over range in range" [measure::least_step $inputs {10 20 35 37 50} {1 1 0 1 1} {0 0 0 0 0} 0.1 0.9] 0 0
+near "least step, overflow in range" [measure::least_step $inputs {10 20 35 37 50} {1 1 1 1 1} {0 0 1 0 0} 0.1 0.9] 0 0
+near "least step, overflow out of range" [measure::least_step $inputs {10 20 35 37 50} {1 1 1 1 1} {1 0 0 0 1} 0.1 0.9] 2 0
+fails "least step, missing code" {measure::least_step $inputs {10 20 35 37} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9}
+fails "least step, garbled code" {measure::least_step $inputs {10 20 3x5 37 50} {1 1 1 1 1} {0 0 0 0 0} 0.1 0.9}
+
+puts "measure: span"
+near "span" [measure::span {0.1 0.5 0.9} {100 250 400} 0.1 0.9] 300 0
+near "span falling" [measure::span {0.1 0.5 0.9} {400 250 100} 0.1 0.9] -300 0
+fails "span without the top input" {measure::span {0.1 0.5} {100 250} 0.1 0.9}
+
+puts "measure: linearity"
+set xs {}
+set line {}
+set bowed {}
+for {set i 0} {$i <= 32} {incr i} {
+    set x [expr {0.1 + 0.025 * $i}]
+    lappend xs $x
+    lappend line [expr {20.0 - 12.5 * $x}]
+    lappend bowed [expr {20.0 - 12.5 * $x + 0.1 * ($i == 16)}]
+}
+near "linearity of a line" [measure::linearity_pct $xs $line] 0 1e-9
+# One point 0.1 ns off a 10 ns span moves the fit by 0.1/33 at that point
+near "linearity of one bowed point" [measure::linearity_pct $xs $bowed] [expr {100.0 * 0.1 * 32 / 33 / 10.0}] 0.002
+set rising {}
+foreach y $bowed {
+    lappend rising [expr {40.0 - $y}]
+}
+near "linearity of a rising bowed line" [measure::linearity_pct $xs $rising] [expr {100.0 * 0.1 * 32 / 33 / 10.0}] 0.002
+lassign [measure::fit_line {0 1 2} {1 3 5}] slope intercept
+near "fit slope" $slope 2 1e-12
+near "fit intercept" $intercept 1 1e-12
+fails "linearity of a flat line" {measure::linearity_pct {0.1 0.2 0.3} {5 5 5}}
+fails "linearity with a missing value" {measure::linearity_pct {0.1 0.2 0.3} {5 4}}
+fails "linearity with a garbled value" {measure::linearity_pct {0.1 0.2 0.3} {5 4 abc}}
+
+puts "measure: noise integration"
+# White 1 nV/rtHz from 0 to 1 MHz integrates to 1e-12 V^2
+near "white density" [measure::integrate_density {{0 1e-9} {1e6 1e-9}} 0 1e6] 1e-12 1e-18
+near "white density, half band" [measure::integrate_density {{0 1e-9} {1e6 1e-9}} 0 5e5] 5e-13 1e-18
+near "rising density" [measure::integrate_density {{0 0} {1 1}} 0 1] 0.5 1e-12
+fails "density with falling frequency" {measure::integrate_density {{10 1} {5 1}} 0 10}
+fails "density with a garbled row" {measure::integrate_density {{10 1} {20}} 0 20}
+fails "density with one row" {measure::integrate_density {{10 1}} 0 20}
+# White current noise over a window T gives a charge variance S T / 2 for a one-sided density S
+set rows {}
+for {set i 0} {$i <= 20000} {incr i} {
+    lappend rows [list [expr {$i * 1e6}] 1e-12]
+}
+near "charge of white current over 100 ns" [measure::integrated_charge $rows 100e-9] [expr {sqrt(1e-24 * 100e-9 / 2)}] 1e-19
+near "charge of white current over 50 ns" [measure::integrated_charge $rows 50e-9] [expr {sqrt(1e-24 * 50e-9 / 2)}] 1e-19
+fails "charge over no window" {measure::integrated_charge $rows 0}
+
+puts "measure: first valid code"
+set words {}
+for {set n 0} {$n < 40} {incr n} {
+    set time [expr {1e-6 + $n * 50e-9}]
+    lappend words [list $time [expr {$n < 20 ? 0 : 1000 + ($n < 25 ? 5 : 0)}] [expr {$n >= 20}]]
+}
+near "first valid after a settling code" [measure::first_valid $words 1e-6 2 100e-9] [expr {25 * 50e-9}] 1e-12
+near "first valid with a wide tolerance" [measure::first_valid $words 1e-6 5 100e-9] [expr {20 * 50e-9}] 1e-12
+set low {}
+foreach word $words {
+    lassign $word time code valid
+    lappend low [list $time [expr {$code == 1005 ? 995 : $code}] $valid]
+}
+near "first valid, settling from below" [measure::first_valid $low 1e-6 2 100e-9] [expr {25 * 50e-9}] 1e-12
+near "first valid from a later event" [measure::first_valid $words 2e-6 2 100e-9] [expr {1e-6 + 25 * 50e-9 - 2e-6}] 1e-12
+fails "first valid, never valid" {measure::first_valid [lrange $words 0 19] 1e-6 2 100e-9}
+fails "first valid, settled only at the end" {measure::first_valid [lrange $words 0 26] 1e-6 2 100e-9}
+fails "first valid, garbled word" {measure::first_valid {{1e-6 5 1} {2e-6 x 1} {3e-6 5 1}} 0 2 0}
+
+puts "measure: vtc post script"
+set here [file dirname [info script]]
+set script [file join $here .. scripts vtc_post.tcl]
+# One ramp 0.05 ns high at 0.3 V, 2 V from the middle of a 10 ns span
+set leverage [expr {1.0 / 33 + 0.04 / (0.000625 * 2992)}]
+set expected [expr {100.0 * 0.05 * (1 - $leverage) / 10.0}]
+set printed [exec tclsh $script [file join $here cases vtc_run.log]]
+check "vtc post prints inl_pct" [regexp {^inl_pct = (\S+)$} $printed -> inl] "printed '$printed'"
+near "vtc post inl_pct" $inl $expected 0.001
+fails "vtc post with a point missing" {exec tclsh $script [file join $here cases vtc_run_short.log]}
+fails "vtc post with a garbled ramp" {exec tclsh $script [file join $here cases vtc_run_garbled.log]}
+fails "vtc post with no log" {exec tclsh $script [file join $here cases no_such.log]}
+
+puts "measure: noise post script"
+set script [file join $here .. scripts noise_post.tcl]
+set printed [exec tclsh $script [file join $here cases noise] 27]
+foreach line [split $printed \n] {
+    regexp {^(\w+) = (\S+)$} $line -> name value
+    set noise($name) $value
+}
+set kt [expr {1.380649e-23 * 300.15}]
+# C2 1 pF, Ctot 2 pF, trip 0.5 V: a mid-scale swing of 0.45 V
+near "noise post kT/C" $noise(ktc_mv) [expr {1e3 * sqrt($kt * 2e-12) / 1e-12}] 0.001
+near "noise post detector" $noise(detector_mv) [expr {1e3 * sqrt(1e-12 * (1e9 - 1e3)) / 20 * 2}] 0.03
+near "noise post fast sink" $noise(fast_sink_mv) [expr {1e3 * sqrt(1e-24 * 0.45 * 2e-12 / 80e-6 / 2) / 1e-12}] 0.003
+near "noise post precise sink" $noise(sink_mv) [expr {1e3 * sqrt(4e-24 * 0.45 * 2e-12 / 20e-6 / 2) / 1e-12}] 0.01
+near "noise post precise total" $noise(input_mv) [expr {sqrt($noise(ktc_mv) ** 2 + $noise(detector_mv) ** 2 + $noise(sink_mv) ** 2)}] 1e-3
+fails "noise post with a garbled gain" {exec tclsh $script [file join $here cases noise_garbled] 27}
+fails "noise post without the precise spectrum" {exec tclsh $script [file join $here cases noise_missing] 27}
+fails "noise post with no folder" {exec tclsh $script [file join $here cases no_such] 27}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
