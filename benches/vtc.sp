@@ -22,7 +22,8 @@ vstart start 0 pulse(0 {vdig} 1525n 100p 100p 24.9n 50n)
 vdcg dcg 0 pulse(0 {vdig} 1525n 100p 100p 24.9n 50n)
 vstop stop 0 pulse({vdig} 0 1518.75n 100p 100p 31.15n 50n)
 
-* Step the input while SIN is open
+* Step the input while SIN is open. After 0 V come five conversions at
+* 0.9 V and three at 0.1 V, which show what a ramp keeps of the last one.
 vsource source 0 pwl(
 + 0 0.1  1530n 0.100  1531n 0.125  1580n 0.125  1581n 0.150  1630n 0.150
 + 1631n 0.175  1680n 0.175  1681n 0.200  1730n 0.200  1731n 0.225  1780n 0.225
@@ -35,7 +36,7 @@ vsource source 0 pwl(
 + 2681n 0.700  2730n 0.700  2731n 0.725  2780n 0.725  2781n 0.750  2830n 0.750
 + 2831n 0.775  2880n 0.775  2881n 0.800  2930n 0.800  2931n 0.825  2980n 0.825
 + 2981n 0.850  3030n 0.850  3031n 0.875  3080n 0.875  3081n 0.900  3130n 0.900
-+ 3131n 0.000)
++ 3131n 0.000  3180n 0.000  3181n 0.900  3430n 0.900  3431n 0.100)
 rsource source vin 1k
 
 * Build the front end
@@ -70,14 +71,14 @@ end
 let headroom = (supply - 0.45 - trip_v) * 1000
 echo "headroom_mv = $&headroom"
 
-* Run the 34 conversions
-echo "vtc: converting 33 inputs and 0 V"
+* Run the 34 conversions and the memory sequence
+echo "vtc: converting 33 inputs, 0 V and the memory sequence"
 save v(dcg) v(start) v(tin)
-tran 0.2n 3210n
+tran 0.2n 3610n
 
 * Report each ramp, and stop on a missed trip
 let n = 0
-while n < 34
+while n < 42
   let k = n + 1
   unlet t_discharge t_trip
   meas tran t_discharge when v(dcg)=$&half_logic rise=$&k
@@ -95,19 +96,29 @@ while n < 34
   if n = 0
     echo "ramp_max_ns = $&ramp"
   end
+
+  * Time START to TIN fall at 0 V
+  if n = 33
+    unlet t_start
+    meas tran t_start when v(start)=$&half_logic rise=$&k
+    let ramp_zero = -1
+    let ramp_zero = (t_trip - t_start) * 1e9
+    if ramp_zero < 0
+      echo "vtc: no START edge for the 0 V conversion"
+      quit 1
+    end
+    echo "ramp_zero_ns = $&ramp_zero"
+  end
+
+  * Keep the 0.1 V ramps after 0.9 V and after 0.1 V
+  if n = 39
+    let after_high = ramp
+  end
+  if n = 41
+    echo "vtc_memory $&after_high $&ramp"
+  end
   let n = n + 1
 end
-
-* Time START to TIN fall at 0 V
-unlet t_start
-meas tran t_start when v(start)=$&half_logic rise=34
-let ramp_zero = -1
-let ramp_zero = (t_trip - t_start) * 1e9
-if ramp_zero < 0
-  echo "vtc: no START edge for the 0 V conversion"
-  quit 1
-end
-echo "ramp_zero_ns = $&ramp_zero"
 .endc
 
 .end

@@ -18,8 +18,18 @@ if {[catch {
         error "[llength $xs] ramps in range in $log, not 33"
     }
     set inl [measure::linearity_pct $xs $ys]
+
+    # Ramp memory: a 0.1 V ramp after five at 0.9 V against one after 0.1 V
+    set memory [measure::tagged [measure::slurp $log] vtc_memory 2]
+    if {[llength $memory] != 1} {
+        error "[llength $memory] memory lines in $log, not 1"
+    }
+    lassign [lindex $memory 0] after_high after_low
+    lassign [measure::fit_line $xs $ys] slope
+    set memory_pct [expr {100.0 * abs($after_high - $after_low) / abs($slope * 0.8)}]
 } message]} {
     puts stderr "vtc_post: $message"
     exit 1
 }
 puts [format "inl_pct = %.4f" $inl]
+puts [format "memory_pct = %.4f" $memory_pct]

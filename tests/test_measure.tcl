@@ -122,8 +122,12 @@ set script [file join $here .. scripts vtc_post.tcl]
 set leverage [expr {1.0 / 33 + 0.04 / (0.000625 * 2992)}]
 set expected [expr {100.0 * 0.05 * (1 - $leverage) / 10.0}]
 set printed [exec tclsh $script [file join $here cases vtc_run.log]]
-check "vtc post prints inl_pct" [regexp {^inl_pct = (\S+)$} $printed -> inl] "printed '$printed'"
+check "vtc post prints inl_pct" [regexp -line {^inl_pct = (\S+)$} $printed -> inl] "printed '$printed'"
 near "vtc post inl_pct" $inl $expected 0.001
+check "vtc post prints memory_pct" [regexp {memory_pct = (\S+)} $printed -> memory] "printed '$printed'"
+# 0.03 ns on a 10 ns span from 0.1 to 0.9 V
+near "vtc post memory_pct" $memory 0.3 0.001
+fails "vtc post without the memory line" {exec tclsh $script [file join $here cases vtc_run_no_memory.log]}
 fails "vtc post with a point missing" {exec tclsh $script [file join $here cases vtc_run_short.log]}
 fails "vtc post with a garbled ramp" {exec tclsh $script [file join $here cases vtc_run_garbled.log]}
 fails "vtc post with no log" {exec tclsh $script [file join $here cases no_such.log]}

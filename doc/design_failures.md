@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and its fix.
+
+## The DCG nfet starved the sink at 1.08 V
+
+With an nfet alone between x and the sink, and its gate at VDD, the sink node could not rise
+above about 0.4 V at 1.08 V, so the current was flat only within 4.5% at ss. DCG is now a
+transmission gate (nfet 12/0.3 and pfet 20/0.3 um). The pfet's n-well sits on x and is
+counted in Cx.
+
+## Switched cascodes kicked the filtered gate line
+
+Switching the six fast-only units by their cascode gates moved the filtered mirror gate line
+by 12 mV at every MODE change. The units now run all the time and small logic switches above
+fixed cascodes steer their current to the sink or to VDD, so a MODE change settles in
+nanoseconds.
+
+## A plain RC filter settled too slowly after EN
+
+A 150 ns gate filter needs about nine time constants to settle to 0.1%, which misses the
+1 us bias budget. A timer in the bias closes a pfet across the filter resistor for 0.3 to
+0.4 us after EN rises. EN must then stay low for about 1 us before the next full restart, so
+that the line discharges through the resistor.
+
+## The sink fell into triode after the trip
+
+X ran on down to VSS after the trip, the mirror left saturation, and its gate charge moved the
+filtered line. A 0.1 V ramp after five 0.9 V conversions was 61 ps longer than one after 0.1 V
+conversions. An nfet from VDD with its gate on the cascode line now catches the sink node near
+0.3 V, which left 10 ps (0.1% of the span) at the typical corner. X stops near 0.3 V, about
+100 mV below the lowest trip (ff at 1.08 V).
+
+## Positive feedback slowed the detector
+
+A positive-feedback pull-up on the trip inverter's output made the trip delay longer, because
+the trip node then had more to swing against. It was removed. The delay at ss is 861 ps in fast
+mode, 14% inside its 1 ns budget.
+
+## A level-set latch could set twice
+
+With START as a level on the latch's set input, x rising at the next precharge while START is
+still high could set the latch again. The latch now sets on a pulse of about 0.4 ns after START
+rises, and START low also resets it, which gives it a defined state at power-up.
+
+## The whole channel ran at half speed with a tight tolerance
+
+With reltol at 1e-4 the whole channel took 0.42 s of CPU for each simulated nanosecond, twice
+the time at the default tolerance, while the ramp times moved by less than 10 ps. The
+whole-channel testbenches run at the default tolerance. The vtc testbench keeps 1e-4, because
+it compares ramps to a few picoseconds.
