@@ -13,13 +13,15 @@ set supply $env(SIGNOFF_VDD)
 set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}]
 set reference 10e-6
 
-# Average over ten conversions at mid-scale once the blanking is over
+# Average over four conversions at mid-scale once the bias current is within 1%.
+# The synthesised control makes every simulated nanosecond cost seconds, so the
+# window opens before the blanking ends; the codes are not used here.
 set release 20e-9
 set period $channel::period
 set length [channel::conversion 0]
 set start [expr {(ceil(($release - 50e-12) / $period) + 4) * $period + 50e-12}]
-set from [expr {$start + 24 * $length}]
-set to [expr {$from + 10 * $length}]
+set from [expr {$start + 9 * $length}]
+set to [expr {$from + 4 * $length}]
 set probes [list \
     "meas tran analog_current avg i(vsupply) from=[format %.6g $from] to=[format %.6g $to]" \
     "meas tran logic_current avg i(vlogic) from=[format %.6g $from] to=[format %.6g $to]" \

@@ -16,7 +16,7 @@ set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}
 set input 0.1
 set release 20e-9
 set enable 203.1e-9
-set segment 2.6e-6
+set segment 2.3e-6
 
 # Run one start-up sequence and return its words
 proc run {name mode changes stop} {

@@ -57,6 +57,10 @@ module spotvolt_ctrl (
     wire                   falls_over;
     logic                  p0_b;
 
+    logic                  counts_open;
+    logic [COUNT_BITS-1:0] rises_seen;
+    logic [COUNT_BITS-1:0] falls_seen;
+    logic [4:0]            ring_seen;
     logic [4:0]            ring_code;
     logic [2:0]            ones;
     logic [3:0]            phase;
@@ -181,7 +185,16 @@ module spotvolt_ctrl (
     // The counters and P0..P4 are not synchronised. They have been still for
     // at least one cycle when the capture samples them. Counting ones decodes
     // a bubble in a frozen code to a neighbouring phase.
-    assign ring_code = {p4, p3, p2, p1, p0} ^ 5'b01010;
+    // Keep the word logic still while the ring runs
+    // The counts and P0..P4 move at the ring rate during a ramp, and the
+    // decode and adder behind them would toggle with them. They are let
+    // through from the window end until the capture, two cycles later.
+    assign counts_open = end_delay[0] || end_delay[1];
+    assign rises_seen  = rises & {COUNT_BITS{counts_open}};
+    assign falls_seen  = falls & {COUNT_BITS{counts_open}};
+    assign ring_seen   = {p4, p3, p2, p1, p0} & {5{counts_open}};
+
+    assign ring_code = ring_seen ^ 5'b01010;
     assign ones = ring_code[0] + ring_code[1] + ring_code[2] + ring_code[3] + ring_code[4];
     assign phase = ring_code[0] ? {1'b0, ones} : (ones == 3'd0 ? 4'd0 : 4'd10 - ones);
 
@@ -189,7 +202,7 @@ module spotvolt_ctrl (
     // A late phase uses the rising count less one period, which is folded
     // into the offset. The 13-bit sum stays below 8192 unless it is clamped.
     assign late_phase   = phase >= 4'd6;
-    assign periods      = late_phase ? rises : falls;
+    assign periods      = late_phase ? rises_seen : falls_seen;
     assign periods_over = late_phase ? rises_over : falls_over;
     assign offset       = late_phase ? 13'(phase) - 13'd10 : 13'(phase);
     assign steps        = 13'(periods) * 13'd10 + offset;

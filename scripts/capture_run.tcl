@@ -3,13 +3,14 @@
 source [file join [file dirname [info script]] channel.tcl]
 
 # Inputs whose ring counts cross a carry into bit 4 and bit 5 at the typical corner
-set inputs {0.85 0.8625 0.875 0.15 0.1625 0.175}
+set inputs {0.82 0.835 0.85 0.145 0.16 0.175}
 set folder [file join $channel::root build capture]
 file mkdir $folder
 channel::header [file join $folder header.spice] tt 1.2 27
 channel::leaves [file join $folder cells.spice]
 
-# Convert the inputs in fast mode after the blanking, with either control
+# Convert the inputs in fast mode from conversion 10, with either control.
+# Both runs see the same bias, so their codes compare although VALID is still low.
 set period $channel::period
 set length [channel::conversion 0]
 set release 20e-9
@@ -18,7 +19,7 @@ set steps {}
 set samples {}
 set index 0
 foreach input $inputs {
-    set begin [expr {$start + (24 + $index) * $length}]
+    set begin [expr {$start + (10 + $index) * $length}]
     lappend steps [list [expr {$begin - $length + 5 * $period}] $input]
     lappend samples [expr {$begin + 8 * $period + $length}]
     incr index

@@ -98,8 +98,10 @@ proc channel::deck {title options} {
             lappend lines ".include \"$file\""
         }
     }
+    # KLU runs the few thousand transistors of the synthesised control more than twice as fast
     if {[dict get $options control] eq "gates"} {
         lappend lines ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
+        lappend lines ".option klu"
     }
 
     # Supplies and reference
