@@ -2,6 +2,10 @@ spotvolt noise, sink at mid-ramp and detector at its trip
 
 .param vdd=1.2 vdig=1.2
 
+* ngspice has no periodic noise analysis and its devices are silent in a
+* transient, so the noise of this clocked circuit is an estimate from .noise
+* at two bias points, integrated over one conversion by the post script
+
 * Front end in its ramp state: SIN open, SGND closed, PCH off, DCG on
 xswitch vin c2b sin sgnd vdd 0 input_switch
 xcore x c2b pch_b dcg isink vdd 0 vtc_core

@@ -2,15 +2,8 @@
 
 source [file join [file dirname [info script]] .. scripts channel.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "power: $name is not set; run this bench through signoff"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set supply $env(SIGNOFF_VDD)
-set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}]
+set corner [channel::corner power]
+dict with corner {}
 set reference 10e-6
 
 # Average over four conversions at mid-scale once the bias current is within 1%.
@@ -19,14 +12,14 @@ set reference 10e-6
 set release 20e-9
 set period $channel::period
 set length [channel::conversion 0]
-set start [expr {(ceil(($release - 50e-12) / $period) + 4) * $period + 50e-12}]
+set start [channel::first_start $release]
 set from [expr {$start + 9 * $length}]
 set to [expr {$from + 4 * $length}]
 set probes [list \
     "meas tran analog_current avg i(vsupply) from=[format %.6g $from] to=[format %.6g $to]" \
     "meas tran logic_current avg i(vlogic) from=[format %.6g $from] to=[format %.6g $to]" \
     "meas tran ramps integ v(xdut.tin) from=[format %.6g $from] to=[format %.6g $to]"]
-set options [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) control gates \
+set options [dict create header $header netlist $netlist control gates \
     stop [expr {$to + 1e-9}] vin {0.5 {}} rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} \
     samples {} saves "i(vsupply) i(vlogic) v(xdut.tin)" probes $probes]
 

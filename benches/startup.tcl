@@ -2,15 +2,8 @@
 
 source [file join [file dirname [info script]] .. scripts channel.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "startup: $name is not set; run this bench through signoff"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set supply $env(SIGNOFF_VDD)
-set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}]
+set corner [channel::corner startup]
+dict with corner {}
 
 # The longest ramp is the most sensitive to an unsettled sink
 set input 0.1
@@ -20,8 +13,8 @@ set segment 2.3e-6
 
 # Run one start-up sequence and return its words
 proc run {name mode changes stop} {
-    global folder supply logic input release enable env
-    set options [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) control cosim \
+    global folder supply logic input release enable header netlist
+    set options [dict create header $header netlist $netlist control cosim \
         stop $stop vin [list $input {}] rst_n [list 0 [list [list $release 1]]] \
         en [list 0 [list [list $enable 1]]] mode [list $mode $changes] samples {} saves "" probes {} grid 1]
     channel::simulate $folder $name [channel::deck "spotvolt start-up, $name" $options]

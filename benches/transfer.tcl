@@ -3,15 +3,8 @@
 source [file join [file dirname [info script]] .. scripts channel.tcl]
 
 # Read the corner from the sign-off environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "transfer: $name is not set; run this bench through signoff"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set supply $env(SIGNOFF_VDD)
-set logic [expr {[info exists env(SIGNOFF_VDIG)] ? $env(SIGNOFF_VDIG) : $supply}]
+set corner [channel::corner transfer]
+dict with corner {}
 
 # Inputs: 0 V, 33 even inputs and the supply
 set inputs [list 0.0]
@@ -22,16 +15,14 @@ lappend inputs $supply
 
 # Convert every input once in one mode, returning {input code valid over} rows
 proc convert {mode} {
-    global folder supply logic inputs env
+    global folder supply logic inputs header netlist
     set period $channel::period
     set length [channel::conversion $mode]
     set blank [expr {$mode ? 6 : 22}]
 
-    # Release RST_N between clock edges; EN and MODE are set from the start.
-    # The control starts conversion 0 five clock edges later.
+    # Release RST_N between clock edges; EN and MODE are set from the start
     set release 20e-9
-    set first_edge [expr {ceil(($release - 50e-12) / $period)}]
-    set start [expr {($first_edge + 4) * $period + 50e-12}]
+    set start [channel::first_start $release]
 
     # Step the input in cycle 5 of the conversion before, while SIN is open.
     # The blanked conversions see 0.9 V, whose short ramps keep the ring idle.
@@ -59,7 +50,7 @@ proc convert {mode} {
         "let mid_ramp_ns = mid_ramp * 1e9" \
         "echo \"mid_ramp_ns = \$&mid_ramp_ns\""]
 
-    set options [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) control cosim \
+    set options [dict create header $header netlist $netlist control cosim \
         stop $stop vin [list 0.9 $steps] rst_n [list 0 [list [list $release 1]]] en {1 {}} \
         mode [list $mode {}] samples $samples saves "v(xdut.pch_b) v(xdut.tin)" probes $probes]
     set name [expr {$mode ? "precise" : "fast"}]

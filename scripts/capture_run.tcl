@@ -11,19 +11,8 @@ channel::leaves [file join $folder cells.spice]
 
 # Convert the inputs in fast mode from conversion 10, with either control.
 # Both runs see the same bias, so their codes compare although VALID is still low.
-set period $channel::period
-set length [channel::conversion 0]
 set release 20e-9
-set start [expr {(ceil(($release - 50e-12) / $period) + 4) * $period + 50e-12}]
-set steps {}
-set samples {}
-set index 0
-foreach input $inputs {
-    set begin [expr {$start + (10 + $index) * $length}]
-    lappend steps [list [expr {$begin - $length + 5 * $period}] $input]
-    lappend samples [expr {$begin + 8 * $period + $length}]
-    incr index
-}
+lassign [channel::staircase $inputs 10 $release] steps samples
 set results {}
 foreach control {cosim gates} {
     set options [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \

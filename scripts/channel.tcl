@@ -13,6 +13,19 @@ proc channel::say {text} {
     puts stderr "[clock format [clock seconds] -format %H:%M:%S] $text"
 }
 
+# Corner of a sign-off run, as a dict of folder, header, netlist, supply and logic
+proc channel::corner {bench} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set; run this bench through signoff"
+            exit 2
+        }
+    }
+    set supply $::env(SIGNOFF_VDD)
+    return [dict create folder $::env(SIGNOFF_DIR) header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        supply $supply logic [expr {[info exists ::env(SIGNOFF_VDIG)] ? $::env(SIGNOFF_VDIG) : $supply}]]
+}
+
 # Clock cycles in one conversion
 proc channel::cycles {mode} {
     return [expr {$mode ? 32 : 8}]
@@ -22,6 +35,32 @@ proc channel::cycles {mode} {
 proc channel::conversion {mode} {
     variable period
     return [expr {[cycles $mode] * $period}]
+}
+
+# Time of conversion 0 when RST_N is released at a time between clock edges.
+# EN and MODE are set before; the control starts five clock edges later.
+proc channel::first_start {release} {
+    variable period
+    return [expr {(ceil(($release - 50e-12) / $period) + 4) * $period + 50e-12}]
+}
+
+# Input steps and word times of a fast staircase from a given conversion on.
+# Each input is stepped in cycle 5 of the conversion before, while SIN is open,
+# and its word is read one conversion after its window end.
+proc channel::staircase {inputs first release} {
+    variable period
+    set length [conversion 0]
+    set start [first_start $release]
+    set steps {}
+    set samples {}
+    set index 0
+    foreach input $inputs {
+        set begin [expr {$start + ($first + $index) * $length}]
+        lappend steps [list [expr {$begin - $length + 5 * $period}] $input]
+        lappend samples [expr {$begin + 8 * $period + $length}]
+        incr index
+    }
+    return [list $steps $samples]
 }
 
 # PWL text of a logic input from {time level} changes, with real edges
@@ -34,8 +73,8 @@ proc channel::logic_pwl {start changes} {
         if {$next == $level} {
             continue
         }
-        lappend points [format %.4g $time] [expr {$level ? "{vdig}" : 0}]
-        lappend points [format %.4g [expr {$time + $edge}]] [expr {$next ? "{vdig}" : 0}]
+        lappend points [format %.6g $time] [expr {$level ? "{vdig}" : 0}]
+        lappend points [format %.6g [expr {$time + $edge}]] [expr {$next ? "{vdig}" : 0}]
         set level $next
     }
     return "pwl([join $points { }])"

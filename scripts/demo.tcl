@@ -9,19 +9,8 @@ channel::leaves [file join $folder cells.spice]
 
 # Five inputs in fast mode after the blanking
 set inputs {0.1 0.3 0.5 0.7 0.9}
-set period $channel::period
-set length [channel::conversion 0]
 set release 20e-9
-set start [expr {(ceil(($release - 50e-12) / $period) + 4) * $period + 50e-12}]
-set steps {}
-set samples {}
-set index 0
-foreach input $inputs {
-    set begin [expr {$start + (24 + $index) * $length}]
-    lappend steps [list [expr {$begin - $length + 5 * $period}] $input]
-    lappend samples [expr {$begin + 8 * $period + $length}]
-    incr index
-}
+lassign [channel::staircase $inputs 24 $release] steps samples
 set options [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \
     control cosim stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.1 $steps] \
     rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples saves "" probes {}]

@@ -71,3 +71,7 @@ puts [format "sink_mv = %.4f" [expr {1e3 * $sink_precise}]]
 puts [format "fast_sink_mv = %.4f" [expr {1e3 * $sink_fast}]]
 puts [format "detector_mv = %.4f" [expr {1e3 * $detector}]]
 puts [format "ktc_mv = %.4f" [expr {1e3 * $ktc}]]
+
+# The detector and the sampling do not depend on the mode
+puts [format "fast_detector_mv = %.4f" [expr {1e3 * $detector}]]
+puts [format "fast_ktc_mv = %.4f" [expr {1e3 * $ktc}]]
