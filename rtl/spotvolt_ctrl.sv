@@ -181,10 +181,6 @@ module spotvolt_ctrl (
         .overflow(falls_over)
     );
 
-    // Decode the frozen ring phase
-    // The counters and P0..P4 are not synchronised. They have been still for
-    // at least one cycle when the capture samples them. Counting ones decodes
-    // a bubble in a frozen code to a neighbouring phase.
     // Keep the word logic still while the ring runs
     // The counts and P0..P4 move at the ring rate during a ramp, and the
     // decode and adder behind them would toggle with them. They are let
@@ -194,6 +190,10 @@ module spotvolt_ctrl (
     assign falls_seen  = falls & {COUNT_BITS{counts_open}};
     assign ring_seen   = {p4, p3, p2, p1, p0} & {5{counts_open}};
 
+    // Decode the frozen ring phase
+    // The counters and P0..P4 are not synchronised. They have been still for
+    // at least one cycle when the capture samples them. Counting ones decodes
+    // a bubble in a frozen code to a neighbouring phase.
     assign ring_code = ring_seen ^ 5'b01010;
     assign ones = ring_code[0] + ring_code[1] + ring_code[2] + ring_code[3] + ring_code[4];
     assign phase = ring_code[0] ? {1'b0, ones} : (ones == 3'd0 ? 4'd0 : 4'd10 - ones);
