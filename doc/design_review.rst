@@ -49,7 +49,9 @@ First review
      - Each corner is timed with that corner's shortest ring period from the ring bench
        (350 ps at ff and -20 C, 513 ps at tt, 817 ps at ss), with the ring clock and CLK
        asynchronous.
-     - flow.slack_slow_ns and slack_fast_ns, pending until the flow is built
+     - flow.slack_slow_ns and slack_fast_ns, pending until the flow is built. A gate-level
+       run at ss with a 500 ps ring period lost counter edges (words 20 to 150 codes low),
+       while the ring's own 820 ps period at ss converted correctly.
    * - R5
      - The control had no reset, so its registers started unknown.
      - serious
@@ -124,4 +126,17 @@ Second review
 Runs recorded here
 ------------------
 
-RUNS_RECORDED
+Logic supply below the analog supply (S2)
+    ``signoff sim signoff/spotvolt.toml transfer --corner ff --at vdig=1.08 --samples 0``,
+    schematic, d_cosim control, against the ff run of ``signoff run`` with VDDD at 1.32 V.
+    VDD is 1.32 V in both. The fast span is 238 codes and the least steps are 6 (fast) and 28
+    (precise) in both. Of the 70 codes, 60 are equal, nine differ by one code, and the precise
+    code at 0.1 V differs by 10 codes (2145 at VDDD 1.08 V against 2155 at 1.32 V), which is 1%
+    of the precise span. The step from 0 V to 0.1 V in precise mode at ff is also short in both
+    runs (106 and 116 codes against about 148 from the slope), so the top of the precise ramp
+    at ff is not understood yet. The case stays open as ``case_logic_supply`` in
+    ``signoff/pending``.
+
+Capture timing (R1)
+    CAPTURE_RESULT
+

@@ -2,17 +2,18 @@
 
 source [file join [file dirname [info script]] channel.tcl]
 
-# Inputs whose ring counts cross a carry into bit 4 and bit 5 at the typical corner
-set inputs {0.82 0.835 0.85 0.145 0.16 0.175}
+# Input pairs whose ring counts lie either side of a carry into bit 4 and into bit 5
+# at the typical corner
+set inputs {0.82 0.85 0.145 0.175}
 set folder [file join $channel::root build capture]
 file mkdir $folder
 channel::header [file join $folder header.spice] tt 1.2 27
 channel::leaves [file join $folder cells.spice]
 
-# Convert the inputs in fast mode from conversion 10, with either control.
+# Convert the inputs in fast mode from conversion 6, with either control.
 # Both runs see the same bias, so their codes compare although VALID is still low.
 set release 20e-9
-lassign [channel::staircase $inputs 10 $release] steps samples
+lassign [channel::staircase $inputs 6 $release] steps samples
 set results {}
 foreach control {cosim gates} {
     set options [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \

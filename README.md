@@ -36,6 +36,25 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 RESULTS_TABLE
 
+Every figure above comes from the schematic: the five leaf cells are simulated as xschem
+netlists with junction areas and estimated wire loads, and no block is drawn yet. The noise
+figures are estimates from .noise, because ngspice has no periodic noise analysis. The power
+figure simulates the control as its Yosys netlist on the kit's transistor-level standard
+cells. The rows that stand open, with their reasons, are listed in `signoff/pending`. The
+model, the logic testbench, the OpenROAD flow, the layouts and the planted faults are not
+built yet.
+
+## Limits of this first cut
+
+- The DCG and dummy nfets have their p-wells on the sink node and the SIN nfet on c2b, so
+  the layout needs isolated p-wells there.
+- The ring draws about 470 uW while it runs at the typical corner, so it takes more than its
+  100 uW share of the power budget at mid-scale. The synthesised control occupies about
+  6000 um2, against a 3500 um2 plan.
+- At ff in precise mode the 0.1 V code moves by 10 codes when VDDD drops from 1.32 to 1.08 V.
+- A whole-channel run costs about 0.2 s of CPU for each simulated nanosecond, most of it while
+  the ring runs, so the sign-off takes about an hour on 8 cores.
+
 ## Set-up
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and

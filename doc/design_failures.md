@@ -49,3 +49,11 @@ With reltol at 1e-4 the whole channel took 0.42 s of CPU for each simulated nano
 the time at the default tolerance, while the ramp times moved by less than 10 ps. The
 whole-channel testbenches run at the default tolerance. The vtc testbench keeps 1e-4, because
 it compares ramps to a few picoseconds.
+
+## The word logic toggled at the ring rate
+
+The decode and the adder that form t were fed straight from the ripple counters and P0..P4,
+so they toggled at up to 2 GHz during every ramp. The synthesised control drew 0.525 mW and
+the whole channel 0.760 mW at the typical corner, over the 0.75 mW limit. The counts and the
+phase are now masked until the window end, and the logic takes 0.352 mW, the channel
+0.572 mW.
