@@ -57,3 +57,9 @@ so they toggled at up to 2 GHz during every ramp. The synthesised control drew 0
 the whole channel 0.760 mW at the typical corner, over the 0.75 mW limit. The counts and the
 phase are now masked until the window end, and the logic takes 0.352 mW, the channel
 0.572 mW.
+
+## The transfer testbench ran out of time at ff
+
+With every testbench sharing the eight cores, the ff transfer run (fast and precise mode in
+one sample) needed more than the 45 minutes that its testbench allowed, and the sign-off
+stopped it. The whole-channel testbenches now allow 100 minutes a run.
