@@ -34,7 +34,29 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the schematic of this commit's circuit, in runs made on 2026-12-22: `signoff run signoff/spotvolt.toml` for transfer (tt, ss, ff and four mismatch samples at tt) and startup (tt and ss), and `signoff sim` for vtc, ring and noise at every corner and for power at tt. Each figure is the worst over the corners and samples of its row. The power row simulates the control as its synthesised netlist, and the noise row is an estimate from .noise. The startup run at ff did not finish in this session. In the last `bash .ci/run`, the ff transfer run was stopped by its testbench's time limit, which has since been raised, so its figures come from the sign-off run before it.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| function_typical: fast span, transfer | at least 128 codes | 192 | tt | met on the schematic |
+| function: fast span, transfer | at least 100 codes | 131 | ss | met on the schematic |
+| monotonic_fast: least fast step | at least 1 code | 4 | ss | met on the schematic |
+| monotonic_precise: least precise step | at least 1 code | 16 | ss | met on the schematic |
+| monotonic_fast_mismatch: 4 samples | at least 1 code | 5 | tt | met on the schematic |
+| monotonic_precise_mismatch: 4 samples | at least 1 code | 22 | tt | met on the schematic |
+| model_match | at most 0.5 %FS | no model yet | | pending |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.196 | tt | met on the schematic |
+| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 20.96 | ss, 1.32 V | met on the schematic |
+| trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | met on the schematic |
+| ramp_memory (project row): vtc.memory_pct | at most 1 %FS | 0.155 | ss | met on the schematic |
+| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.702 | ff | met on the schematic |
+| ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | met on the schematic |
+| first_code_enable: startup.enable_us | at most 2 us | 1.36 | tt, ss (ff not finished) | met on the schematic |
+| first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt, ss (ff not finished) | met on the schematic |
+| power_fast: power.total_mw | at most 0.75 mW | 0.572 | tt | met on the schematic |
+| sndr_precise, sndr_fast | at least 48 and 40 dB | no model yet | | pending |
+| logic_bench, logic_reset | 0 | no logic bench yet | | pending |
+| flow_routed, slack_slow, slack_fast | 0 | no flow yet | | pending |
 
 Every figure above comes from the schematic: the five leaf cells are simulated as xschem
 netlists with junction areas and estimated wire loads, and no block is drawn yet. The noise
