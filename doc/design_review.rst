@@ -138,5 +138,24 @@ Logic supply below the analog supply (S2)
     ``signoff/pending``.
 
 Capture timing (R1)
-    CAPTURE_RESULT
+    ``make capture-run`` at tt, schematic, fast mode, conversions 6 to 9 after RST_N (the bias
+    is not fully settled there, but both runs see the same bias). The same analog blocks run
+    once with the d_cosim control and once with the synthesised netlist on the kit's
+    transistor-level cells. Each pair of inputs lies either side of a carry into bit 4 and
+    into bit 5 of the ring count.
+
+    ========  ========  ======  ==========
+    input V   d_cosim   gates   difference
+    ========  ========  ======  ==========
+    0.820     3937      3947    10
+    0.850     3949      3957    8
+    0.145     3783      3802    19
+    0.175     3787      3806    19
+    ========  ========  ======  ==========
+
+    The gate-level codes are 8 to 19 codes higher, which is 0.4 to 0.95 ns less ramp time.
+    Part of it can be the different START and DCG edges of real gates, which the d_cosim
+    bridges do not have, but the pair near the carry into bit 5 is about one ring period
+    (10 codes) further off than the pair near bit 4. The cause is not found yet, and the case
+    stays open as ``capture_timing`` in ``signoff/pending``.
 
