@@ -74,6 +74,8 @@ built yet.
   100 uW share of the power budget at mid-scale. The synthesised control occupies about
   6000 um2, against a 3500 um2 plan.
 - At ff in precise mode the 0.1 V code moves by 10 codes when VDDD drops from 1.32 to 1.08 V.
+- With the synthesised control in place of d_cosim, `make capture-run` reads 8 to 19 codes
+  higher at tt; the cause is not found yet (doc/design_review.rst, runs recorded).
 - A whole-channel run costs about 0.2 s of CPU for each simulated nanosecond, most of it while
   the ring runs, so the sign-off takes about an hour on 8 cores.
 
