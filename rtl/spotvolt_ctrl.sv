@@ -226,10 +226,12 @@ module spotvolt_ctrl (
             tag_capture <= 1'b0;
         end else begin
             if (window_closing) tag_capture <= tag_window;
+            // A fast window closes in the cycle of a mode change, and its word
+            // still belongs to a complete conversion in the old mode.
             if (mode_change) begin
                 blank_left  <= blank_reload;
                 tag_window  <= 1'b0;
-                tag_capture <= 1'b0;
+                if (!window_closing) tag_capture <= 1'b0;
             end else if (conversion_start) begin
                 tag_window <= (blank_left == 5'd0);
                 if (blank_left != 5'd0) blank_left <= blank_left - 5'd1;

@@ -221,6 +221,17 @@ module spotvolt_ctrl_tb;
         convert(600, 50, 12'd0, 1'b1, "TIN high at the window end");
         convert(200, 50, 12'(4095 - 200), 1'b0, "recovery after overrange");
 
+        // Change MODE during the last fast conversion
+        ramp_steps = 123;
+        step_ps = 50;
+        @(posedge start);
+        mode = 1'b1;
+        $display("[%0t ps] MODE set to precise during a fast conversion", $time);
+        @(posedge stop);
+        repeat (2) @(posedge clk);
+        #100 check("last fast word before a mode change is valid",
+                   data === 12'(4095 - 123) && ovr === 1'b0 && valid === 1'b1);
+
         // Switch to precise mode
         ramp_steps = 800;
         step_ps = 50;
