@@ -39,6 +39,7 @@ signoff: netlist rtl synth
 
 # Block fragments
 include mk/control.mk
+include mk/layout.mk
 
 clean:
 	rm -rf build

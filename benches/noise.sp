@@ -8,7 +8,7 @@ spotvolt noise, sink at mid-ramp and detector at its trip
 
 * Front end in its ramp state: SIN open, SGND closed, PCH off, DCG on
 xswitch vin c2b sin sgnd vdd 0 input_switch
-xcore x c2b pch_b dcg isink vdd 0 vtc_core
+xcore x c2b pch_b dcg tin isink vdd 0 vtc_core
 xbias iref isink mode en vdd 0 bias
 xload x start_load stop_load tin_load vdd 0 detector
 vsupply vdd 0 {vdd}
@@ -17,13 +17,14 @@ vsin sin 0 0
 vsgnd sgnd 0 {vdig}
 vpch pch_b 0 {vdig}
 vdcg dcg 0 {vdig}
+vtin tin 0 {vdd}
 ven en 0 {vdig}
 vmode mode 0 0
 vstart_load start_load 0 0
 vstop_load stop_load 0 0
 iref 0 iref dc 10u
 
-* Hold X at mid-ramp and sense its current as a voltage
+* Hold X within the ramp and sense its current as a voltage
 vx x 0 dc {vdd / 2 + 0.125} ac 1
 hsense sense 0 vx 1
 
@@ -51,6 +52,7 @@ let logic = v(sgnd)
 set logic = "$&logic"
 let supply = v(vdd)
 echo "noise_param supply_v $&supply"
+set supply = "$&supply"
 
 * Capacitances at 1 MHz from the imaginary current
 ac lin 1 1meg 1meg
@@ -58,6 +60,8 @@ let ctot = abs(imag(i(vx))) / (2 * pi * 1e6)
 let cunit = abs(imag(i(vunit))) / (2 * pi * 1e6)
 echo "noise_param ctot_f $&ctot"
 echo "noise_param cunit_f $&cunit"
+let share = 4 * cunit / ctot
+set share = "$&share"
 
 * Trip of the detector and its gain there
 dc vxd 0 1.32 1m
@@ -75,20 +79,31 @@ noise v(xdetector.trip) vxd dec 20 1k 10g
 setplot noise1
 wrdata noise_detector.txt onoise_spectrum
 
-* Sink noise into X in both modes
-alter vmode dc = 0
-op
-let current = abs(i(vx))
-echo "noise_param current_fast $&current"
-noise v(sense) vx dec 20 1k 10g
-setplot noise3
-wrdata noise_sink_fast.txt onoise_spectrum
-alter vmode dc = $logic
-op
-let current = abs(i(vx))
-echo "noise_param current_precise $&current"
-noise v(sense) vx dec 20 1k 10g
-setplot noise5
-wrdata noise_sink_precise.txt onoise_spectrum
+* Sink noise into X in both modes, with X at the middle of the ramp of the
+* lowest and of the highest input
+set inputs = ( 0.1 0.9 )
+set txt = ".txt"
+foreach side low high
+  set input = $inputs[1]
+  shift inputs
+  let xbias = ($supply - $input * $share + $trip) / 2
+  echo "noise_param input_$side $input"
+  echo "noise_param xbias_$side $&xbias"
+  alter vx dc = $&xbias
+  alter vmode dc = 0
+  op
+  let current = abs(i(vx))
+  echo "noise_param current_fast_$side $&current"
+  noise v(sense) vx dec 20 1k 10g
+  setplot previous
+  wrdata noise_sink_fast_$side$txt onoise_spectrum
+  alter vmode dc = $logic
+  op
+  let current = abs(i(vx))
+  echo "noise_param current_precise_$side $&current"
+  noise v(sense) vx dec 20 1k 10g
+  setplot previous
+  wrdata noise_sink_precise_$side$txt onoise_spectrum
+end
 .endc
 .end

@@ -6,16 +6,18 @@ tdc_ring phase step and hold
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 
-* Reset from the control, then an enable edge like TIN
-vreset reset_drive 0 pwl(0 {vdig} 2n {vdig} 2.1n 0)
+* Reset from the control, an enable edge like TIN, then a second reset
+vreset reset_drive 0 pwl(0 {vdig} 2n {vdig} 2.1n 0 100n 0 100.1n {vdig})
 rreset reset_drive rst 1k
 venable enable_drive 0 pwl(0 0 3n 0 3.1n {vdd} 15n {vdd} 15.1n 0)
 renable enable_drive en 1k
 
-xdut en rst p0 p1 p2 p3 p4 vdd 0 tdc_ring
+xdut en rst p0 p1 p2 p3 p4 r0 r3 vdd 0 tdc_ring
 
-* Control inputs: the counter's first flop on P0, phase inputs on the rest
-xcount q0 qn0 p0 qn0 vdig vdig 0 sg13g2_dfrbp_1
+* Control inputs: the counters' second flops on R0 and R3, phase inputs on P0 to P4
+xcount0 q0 qn0 r0 qn0 vdig vdig 0 sg13g2_dfrbp_1
+xcount3 q3 qn3 r3 qn3 vdig vdig 0 sg13g2_dfrbp_1
+xphase0 phase0 p0 vdig 0 sg13g2_inv_1
 xphase1 phase1 p1 vdig 0 sg13g2_inv_1
 xphase2 phase2 p2 vdig 0 sg13g2_inv_1
 xphase3 phase3 p3 vdig 0 sg13g2_inv_1
@@ -27,10 +29,12 @@ cwire1 p1 0 10f
 cwire2 p2 0 10f
 cwire3 p3 0 10f
 cwire4 p4 0 10f
+cwire5 r0 0 10f
+cwire6 r3 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4)
+save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(r0) v(r3)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)
 tran 10p 118n 0 20p
 
@@ -111,8 +115,8 @@ echo "measuring the frozen state"
 let hold_v = supply
 foreach i 0 1 2 3 4
   meas tran frozen_v find v(p$i) at=16n
-  meas tran frozen_min min v(p$i) from=16n to=116n
-  meas tran frozen_max max v(p$i) from=16n to=116n
+  meas tran frozen_min min v(p$i) from=16n to=99n
+  meas tran frozen_max max v(p$i) from=16n to=99n
   if frozen_v > level
     let margin = frozen_min - level
   else
@@ -124,12 +128,57 @@ foreach i 0 1 2 3 4
 end
 let hold_mv = hold_v * 1000
 
+* Check that each divider toggles once for each rise of its tap
+echo "checking the dividers"
+meas tran reset_r0 find v(r0) at=2.9n
+meas tran reset_r3 find v(r3) at=2.9n
+let divider_errors = 0
+if reset_r0 > level or reset_r3 > level
+  echo "error: a divider is not cleared by the reset"
+  let divider_errors = divider_errors + 1
+end
+foreach tap 0 3
+  let k = 1
+  let more = 1
+  while more > 0
+    let tap_rise = -1
+    let out_cross = -1
+    meas tran tap_rise when v(p$tap)=$&level rise=$&k to=99n
+    if tap_rise < 0
+      let more = 0
+    else
+      meas tran out_cross when v(r$tap)=$&level cross=$&k to=99n
+      let lag = out_cross - tap_rise
+      if out_cross < 0 or lag < 0 or lag > period / 2
+        echo "error: divider $tap, rise $&k of its tap, output crossing $&k lags by $&lag"
+        let divider_errors = divider_errors + 1
+      end
+      let k = k + 1
+    end
+  end
+  let rises = k - 1
+  let extra = -1
+  meas tran extra when v(r$tap)=$&level cross=$&k to=99n
+  if extra > 0
+    echo "error: divider $tap toggles more often than its tap rises"
+    let divider_errors = divider_errors + 1
+  end
+  echo "divider $tap: $&rises rises of its tap"
+end
+meas tran second_r0 find v(r0) at=110n
+meas tran second_r3 find v(r3) at=110n
+if second_r0 > level or second_r3 > level
+  echo "error: a divider is not cleared by the second reset"
+  let divider_errors = divider_errors + 1
+end
+
 * Print the figures only from a clean run
 if valid eq 1
   echo "step_ps = $&step_ps"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
   echo "hold_mv = $&hold_mv"
+  echo "divider_errors = $&divider_errors"
 else
   echo "error: ring bench failed, no figures"
   quit 1

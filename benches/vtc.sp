@@ -39,11 +39,17 @@ vsource source 0 pwl(
 + 3131n 0.000  3180n 0.000  3181n 0.900  3430n 0.900  3431n 0.100)
 rsource source vin 1k
 
-* Build the front end
+* Hold 0.1 V through the same 1 kOhm for the precise run
+vhold hold 0 0.1
+rhold hold vin 1e12
+
+* Build the front end, with ammeters on the sink and the detector input
 xswitch vin c2b sin sgnd vdd vss input_switch
-xcore x c2b pch_b dcg isink vdd vss vtc_core
+xcore x c2b pch_b dcg tin isink_core vdd vss vtc_core
+vsink isink_core isink 0
 xbias iref isink mode en vdd vss bias
-xdetector x start stop tin vdd vss detector
+vdetector x x_detector 0
+xdetector x_detector start stop tin vdd vss detector
 
 * Load TIN with the ring input (estimate)
 ctin tin 0 10f
@@ -70,10 +76,11 @@ if found = 0
 end
 let headroom = (supply - 0.45 - trip_v) * 1000
 echo "headroom_mv = $&headroom"
+set trip = "$&trip_v"
 
 * Run the 34 conversions and the memory sequence
 echo "vtc: converting 33 inputs, 0 V and the memory sequence"
-save v(dcg) v(start) v(tin)
+save v(dcg) v(start) v(tin) v(x) v(xcore.dcg_on) i(vsink) i(vdetector)
 tran 0.2n 3610n
 
 * Report each ramp, and stop on a missed trip
@@ -95,6 +102,18 @@ while n < 42
   end
   if n = 0
     echo "ramp_max_ns = $&ramp"
+  end
+
+  * Sink current at the start of the 0.1 V ramp and at the trip
+  if n = 0
+    unlet t_closed t_crossed
+    meas tran t_closed when v(xcore.dcg_on)=$&half_supply rise=$&k
+    meas tran t_crossed when v(x)=$trip fall=1 from=$&t_closed
+    let t_early = t_closed + 0.1 * (t_crossed - t_closed)
+    meas tran sink_early find i(vsink) at=$&t_early
+    meas tran sink_trip find i(vsink) at=$&t_crossed
+    meas tran detector_trip find i(vdetector) at=$&t_crossed
+    echo "vtc_sink_fast $&sink_early $&sink_trip $&detector_trip"
   end
 
   * Time START to TIN fall at 0 V
@@ -119,6 +138,36 @@ while n < 42
   end
   let n = n + 1
 end
+
+* Convert 0.1 V twice in precise mode and take the second ramp
+echo "vtc: converting 0.1 V in precise mode"
+alter rsource r=1e12
+alter rhold r=1k
+alter vmode dc=$&logic
+alter @vpch[pulse] = [ 0 $&logic 1512.5n 100p 100p 112.4n 200n ]
+alter @vsin[pulse] = [ $&logic 0 1515.6n 100p 100p 109.8n 200n ]
+alter @vsgnd[pulse] = [ 0 $&logic 1518.75n 100p 100p 106.15n 200n ]
+alter @vstart[pulse] = [ 0 $&logic 1525n 100p 100p 99.9n 200n ]
+alter @vdcg[pulse] = [ 0 $&logic 1525n 100p 100p 99.9n 200n ]
+alter @vstop[pulse] = [ $&logic 0 1518.75n 100p 100p 106.15n 200n ]
+tran 0.2n 1910n
+unlet t_discharge t_trip t_closed t_crossed
+meas tran t_discharge when v(dcg)=$&half_logic rise=2
+meas tran t_trip when v(tin)=$&half_supply fall=2
+let ramp = -1
+let ramp = (t_trip - t_discharge) * 1e9
+if ramp < 0 or ramp > 100
+  echo "vtc: the precise conversion has no trip within its window"
+  quit 1
+end
+echo "precise_ramp_max_ns = $&ramp"
+meas tran t_closed when v(xcore.dcg_on)=$&half_supply rise=2
+meas tran t_crossed when v(x)=$trip fall=1 from=$&t_closed
+let t_early = t_closed + 0.1 * (t_crossed - t_closed)
+meas tran sink_early find i(vsink) at=$&t_early
+meas tran sink_trip find i(vsink) at=$&t_crossed
+meas tran detector_trip find i(vdetector) at=$&t_crossed
+echo "vtc_sink_precise $&sink_early $&sink_trip $&detector_trip"
 .endc
 
 .end

@@ -2,25 +2,27 @@
 `timescale 1ps/1ps
 
 // The d_cosim shim fills each vector from its most significant bit, so the
-// first node of an instance list lands on bit 9 of inputs and bit 22 of outputs.
+// first node of an instance list lands on bit 11 of inputs and bit 22 of outputs.
 module spotvolt_cosim (
-    input  logic [9:0]  inputs,
+    input  logic [11:0] inputs,
     output logic [22:0] outputs
 );
 
     logic [11:0] data;
 
     spotvolt_ctrl control (
-        .clk      (inputs[9]),
-        .rst_n    (inputs[8]),
-        .en       (inputs[7]),
-        .mode     (inputs[6]),
-        .tin      (inputs[5]),
-        .p0       (inputs[4]),
-        .p1       (inputs[3]),
-        .p2       (inputs[2]),
-        .p3       (inputs[1]),
-        .p4       (inputs[0]),
+        .clk      (inputs[11]),
+        .rst_n    (inputs[10]),
+        .en       (inputs[9]),
+        .mode     (inputs[8]),
+        .tin      (inputs[7]),
+        .p0       (inputs[6]),
+        .p1       (inputs[5]),
+        .p2       (inputs[4]),
+        .p3       (inputs[3]),
+        .p4       (inputs[2]),
+        .r0       (inputs[1]),
+        .r3       (inputs[0]),
         .pch_b    (outputs[22]),
         .sin      (outputs[21]),
         .sgnd     (outputs[20]),

@@ -11,6 +11,8 @@ module spotvolt_ctrl (
     input  logic        p2,
     input  logic        p3,
     input  logic        p4,
+    input  logic        r0,
+    input  logic        r3,
     output logic        pch_b,
     output logic        sin,
     output logic        sgnd,
@@ -51,20 +53,19 @@ module spotvolt_ctrl (
     logic       capture;
     logic       ring_hold;
 
-    wire  [COUNT_BITS-1:0] rises;
-    wire  [COUNT_BITS-1:0] falls;
-    wire                   rises_over;
-    wire                   falls_over;
-    logic                  p0_b;
+    wire  [COUNT_BITS-1:0] p0_rises;
+    wire  [COUNT_BITS-1:0] p3_rises;
+    wire                   p0_over;
+    wire                   p3_over;
 
     logic                  counts_open;
-    logic [COUNT_BITS-1:0] rises_seen;
-    logic [COUNT_BITS-1:0] falls_seen;
+    logic [COUNT_BITS-1:0] p0_seen;
+    logic [COUNT_BITS-1:0] p3_seen;
     logic [4:0]            ring_seen;
     logic [4:0]            ring_code;
     logic [2:0]            ones;
     logic [3:0]            phase;
-    logic                  late_phase;
+    logic                  p0_last;
     logic [COUNT_BITS-1:0] periods;
     logic                  periods_over;
     logic [12:0]           offset;
@@ -164,21 +165,21 @@ module spotvolt_ctrl (
             ring_rst <= ring_hold;
         end
 
-    // Count ring periods on both edges of P0
-    assign p0_b = !p0;
-
-    spotvolt_ripple #(.WIDTH(COUNT_BITS)) rise_counter (
-        .clock   (p0),
+    // Count ring periods on P0 and on P3 rises
+    // The first stage of each count is a divider on VDD beside the ring, so
+    // no flop here sees the ring rate.
+    spotvolt_ripple #(.WIDTH(COUNT_BITS)) p0_counter (
+        .first   (r0),
         .clear   (ring_rst),
-        .count   (rises),
-        .overflow(rises_over)
+        .count   (p0_rises),
+        .overflow(p0_over)
     );
 
-    spotvolt_ripple #(.WIDTH(COUNT_BITS)) fall_counter (
-        .clock   (p0_b),
+    spotvolt_ripple #(.WIDTH(COUNT_BITS)) p3_counter (
+        .first   (r3),
         .clear   (ring_rst),
-        .count   (falls),
-        .overflow(falls_over)
+        .count   (p3_rises),
+        .overflow(p3_over)
     );
 
     // Keep the word logic still while the ring runs
@@ -186,8 +187,8 @@ module spotvolt_ctrl (
     // decode and adder behind them would toggle with them. They are let
     // through from the window end until the capture, two cycles later.
     assign counts_open = end_delay[0] || end_delay[1];
-    assign rises_seen  = rises & {COUNT_BITS{counts_open}};
-    assign falls_seen  = falls & {COUNT_BITS{counts_open}};
+    assign p0_seen     = p0_rises & {COUNT_BITS{counts_open}};
+    assign p3_seen     = p3_rises & {COUNT_BITS{counts_open}};
     assign ring_seen   = {p4, p3, p2, p1, p0} & {5{counts_open}};
 
     // Decode the frozen ring phase
@@ -198,13 +199,16 @@ module spotvolt_ctrl (
     assign ones = ring_code[0] + ring_code[1] + ring_code[2] + ring_code[3] + ring_code[4];
     assign phase = ring_code[0] ? {1'b0, ones} : (ones == 3'd0 ? 4'd0 : 4'd10 - ones);
 
-    // Take the count whose last edge lies half a period back
-    // A late phase uses the rising count less one period, which is folded
-    // into the offset. The 13-bit sum stays below 8192 unless it is clamped.
-    assign late_phase   = phase >= 4'd6;
-    assign periods      = late_phase ? rises_seen : falls_seen;
-    assign periods_over = late_phase ? rises_over : falls_over;
-    assign offset       = late_phase ? 13'(phase) - 13'd10 : 13'(phase);
+    // Take the count whose last edge lies well back
+    // P0 rises at phase 1 and falls at phase 6, P3 rises at phase 9. A freeze
+    // that catches stage 0 mid-switch can pulse P0 once, and it then reads
+    // phase 0, 1, 5 or 6, so those phases take the P3 count. The others take
+    // the P0 count less one period, which is folded into the offset. The
+    // 13-bit sum stays below 8192 unless it is clamped.
+    assign p0_last      = phase == 4'd0 || phase == 4'd1 || phase == 4'd5 || phase == 4'd6;
+    assign periods      = p0_last ? p3_seen : p0_seen;
+    assign periods_over = p0_last ? p3_over : p0_over;
+    assign offset       = p0_last ? 13'(phase) : 13'(phase) - 13'd10;
     assign steps        = 13'(periods) * 13'd10 + offset;
 
     // Clamp the word and flag a ramp out of range

@@ -3,23 +3,26 @@
 module spotvolt_ripple #(
     parameter int WIDTH = 9
 ) (
-    input  logic             clock,
+    input  logic             first,
     input  logic             clear,
     output logic [WIDTH-1:0] count,
     output logic             overflow
 );
 
-    logic [WIDTH:0] stage_clock;
+    logic [WIDTH-1:1] upper;
+    logic [WIDTH:1]   stage_clock;
 
-    assign stage_clock[0] = clock;
+    // Take the first stage from the divider beside the ring
+    assign count = {upper, first};
+    assign stage_clock[1] = ~first;
 
     // Toggle each stage on the fall of the one below
-    for (genvar i = 0; i < WIDTH; i++) begin : stage
+    for (genvar i = 1; i < WIDTH; i++) begin : stage
         always_ff @(posedge stage_clock[i] or posedge clear)
-            if (clear) count[i] <= 1'b0;
-            else count[i] <= ~count[i];
+            if (clear) upper[i] <= 1'b0;
+            else upper[i] <= ~upper[i];
 
-        assign stage_clock[i + 1] = ~count[i];
+        assign stage_clock[i + 1] = ~upper[i];
     end
 
     // Hold the carry out so that a long ramp saturates instead of wrapping

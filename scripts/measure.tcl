@@ -232,6 +232,16 @@ proc measure::first_valid {words event tolerance hold} {
     return [expr {$first - $event}]
 }
 
+# Change from one value to another, in % of the first, either direction
+proc measure::change_pct {from to} {
+    set from [number $from "a start value"]
+    set to [number $to "an end value"]
+    if {$from == 0 || $from * $to < 0} {
+        error "change: from $from to $to has no meaningful ratio"
+    }
+    return [expr {100.0 * abs($to - $from) / abs($from)}]
+}
+
 # Fields of every line that starts with a tag, from a log's text
 proc measure::tagged {text tag fields} {
     set rows {}

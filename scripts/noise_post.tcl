@@ -32,7 +32,11 @@ if {[catch {
             dict set parameters $name [measure::number $value $name]
         }
     }
-    foreach name {supply_v ctot_f cunit_f trip_v gain current_fast current_precise} {
+    set names {supply_v ctot_f cunit_f trip_v gain}
+    foreach side {low high} {
+        lappend names input_$side current_fast_$side current_precise_$side
+    }
+    foreach name $names {
         if {![dict exists $parameters $name]} {
             error "the noise bench printed no $name"
         }
@@ -48,16 +52,24 @@ if {[catch {
     set detector [expr {sqrt([measure::integrate_density [spectrum [file join $folder noise_detector.txt]] $fmin 1e12]) \
         / abs($gain) * $ctot_f / $c2}]
 
-    # Sink charge over the mid-scale ramp of each mode
-    set swing [expr {$supply_v - 0.5 * $c2 / $ctot_f - $trip_v}]
+    # Sink charge over the ramp of the lowest and the highest input, in each mode
     foreach mode {fast precise} {
-        set current [set current_$mode]
-        set window [expr {$swing * $ctot_f / $current}]
-        set rows [lmap row [spectrum [file join $folder noise_sink_$mode.txt]] {
-            expr {[lindex $row 0] >= $fmin ? $row : [continue]}
-        }]
-        set sink_$mode [expr {[measure::integrated_charge $rows $window] / $c2}]
-        set total_$mode [expr {sqrt($ktc ** 2 + $detector ** 2 + [set sink_$mode] ** 2)}]
+        set worst {}
+        foreach side {low high} {
+            set input [set input_$side]
+            set current [set current_${mode}_$side]
+            set swing [expr {$supply_v - $input * $c2 / $ctot_f - $trip_v}]
+            set window [expr {$swing * $ctot_f / $current}]
+            set rows [lmap row [spectrum [file join $folder noise_sink_${mode}_$side.txt]] {
+                expr {[lindex $row 0] >= $fmin ? $row : [continue]}
+            }]
+            set sink [expr {[measure::integrated_charge $rows $window] / $c2}]
+            set total [expr {sqrt($ktc ** 2 + $detector ** 2 + $sink ** 2)}]
+            if {$worst eq "" || $total > [lindex $worst 0]} {
+                set worst [list $total $sink $input]
+            }
+        }
+        lassign $worst total_$mode sink_$mode worst_$mode
     }
 } message]} {
     puts stderr "noise_post: $message"
@@ -71,6 +83,8 @@ puts [format "sink_mv = %.4f" [expr {1e3 * $sink_precise}]]
 puts [format "fast_sink_mv = %.4f" [expr {1e3 * $sink_fast}]]
 puts [format "detector_mv = %.4f" [expr {1e3 * $detector}]]
 puts [format "ktc_mv = %.4f" [expr {1e3 * $ktc}]]
+puts [format "worst_input_v = %.3f" $worst_precise]
+puts [format "fast_worst_input_v = %.3f" $worst_fast]
 
 # The detector and the sampling do not depend on the mode
 puts [format "fast_detector_mv = %.4f" [expr {1e3 * $detector}]]

@@ -9,7 +9,7 @@ if {$verilog eq "" || $output eq ""} {
 }
 set top spotvolt_ctrl
 set cell_spice [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set ports {clk rst_n en mode tin p0 p1 p2 p3 p4 pch_b sin sgnd dcg start stop ring_rst
+set ports {clk rst_n en mode tin p0 p1 p2 p3 p4 r0 r3 pch_b sin sgnd dcg start stop ring_rst
     bias_en bias_mode valid ovr}
 for {set bit 0} {$bit < 12} {incr bit} {
     lappend ports data$bit

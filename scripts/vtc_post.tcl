@@ -27,9 +27,24 @@ if {[catch {
     lassign [lindex $memory 0] after_high after_low
     lassign [measure::fit_line $xs $ys] slope
     set memory_pct [expr {100.0 * abs($after_high - $after_low) / abs($slope * 0.8)}]
+
+    # Sink current from the start of the 0.1 V ramp to the trip, in each mode
+    foreach mode {fast precise} {
+        set rows [measure::tagged [measure::slurp $log] vtc_sink_$mode 3]
+        if {[llength $rows] != 1} {
+            error "[llength $rows] vtc_sink_$mode lines in $log, not 1"
+        }
+        lassign [lindex $rows 0] early trip detector
+        set change_$mode [measure::change_pct $early $trip]
+        set detector_$mode [expr {1e6 * $detector}]
+    }
 } message]} {
     puts stderr "vtc_post: $message"
     exit 1
 }
 puts [format "inl_pct = %.4f" $inl]
 puts [format "memory_pct = %.4f" $memory_pct]
+puts [format "sink_change_pct = %.4f" $change_fast]
+puts [format "precise_sink_change_pct = %.4f" $change_precise]
+puts [format "detector_input_ua = %.4f" $detector_fast]
+puts [format "precise_detector_input_ua = %.4f" $detector_precise]

@@ -96,6 +96,15 @@ near "charge of white current over 100 ns" [measure::integrated_charge $rows 100
 near "charge of white current over 50 ns" [measure::integrated_charge $rows 50e-9] [expr {sqrt(1e-24 * 50e-9 / 2)}] 1e-19
 fails "charge over no window" {measure::integrated_charge $rows 0}
 
+puts "measure: change"
+near "change of a falling current" [measure::change_pct 80e-6 79.6e-6] 0.5 1e-9
+near "change of a rising current" [measure::change_pct 20e-6 20.1e-6] 0.5 1e-9
+near "change taken against the first value" [measure::change_pct 19 20] [expr {100.0 / 19}] 1e-9
+near "change of negative currents" [measure::change_pct -80e-6 -79.6e-6] 0.5 1e-9
+fails "change from zero" {measure::change_pct 0 1e-6}
+fails "change across a sign" {measure::change_pct 1e-6 -1e-6}
+fails "change with a garbled value" {measure::change_pct 1e-6 1e-6x}
+
 puts "measure: first valid code"
 set words {}
 for {set n 0} {$n < 40} {incr n} {
@@ -127,6 +136,16 @@ near "vtc post inl_pct" $inl $expected 0.001
 check "vtc post prints memory_pct" [regexp {memory_pct = (\S+)} $printed -> memory] "printed '$printed'"
 # 0.03 ns on a 10 ns span from 0.1 to 0.9 V
 near "vtc post memory_pct" $memory 0.3 0.001
+check "vtc post prints the sink changes" [regexp -line {^sink_change_pct = (\S+)$} $printed -> fast_change] "printed '$printed'"
+near "vtc post fast sink change" $fast_change 0.5 1e-4
+regexp -line {^precise_sink_change_pct = (\S+)$} $printed -> precise_change
+near "vtc post precise sink change" $precise_change 0.5 1e-4
+regexp -line {^detector_input_ua = (\S+)$} $printed -> detector_fast
+near "vtc post fast detector current" $detector_fast 0.15 1e-4
+regexp -line {^precise_detector_input_ua = (\S+)$} $printed -> detector_precise
+near "vtc post precise detector current" $detector_precise -0.03 1e-4
+fails "vtc post without the precise sink line" {exec tclsh $script [file join $here cases vtc_run_no_precise_sink.log]}
+fails "vtc post with a garbled sink line" {exec tclsh $script [file join $here cases vtc_run_garbled_sink.log]}
 fails "vtc post without the memory line" {exec tclsh $script [file join $here cases vtc_run_no_memory.log]}
 fails "vtc post with a point missing" {exec tclsh $script [file join $here cases vtc_run_short.log]}
 fails "vtc post with a garbled ramp" {exec tclsh $script [file join $here cases vtc_run_garbled.log]}
@@ -140,12 +159,17 @@ foreach line [split $printed \n] {
     set noise($name) $value
 }
 set kt [expr {1.380649e-23 * 300.15}]
-# C2 1 pF, Ctot 2 pF, trip 0.5 V: a mid-scale swing of 0.45 V
+# C2 1 pF, Ctot 2 pF, trip 0.5 V: swings of 0.65 V at 0.1 V and 0.25 V at 0.9 V.
+# The fast spectra are equal, so the longer 0.1 V ramp is the worse one. The precise
+# spectrum at 0.9 V is twice as dense, which makes 0.9 V the worse one there.
 near "noise post kT/C" $noise(ktc_mv) [expr {1e3 * sqrt($kt * 2e-12) / 1e-12}] 0.001
 near "noise post detector" $noise(detector_mv) [expr {1e3 * sqrt(1e-12 * (1e9 - 1e3)) / 20 * 2}] 0.03
-near "noise post fast sink" $noise(fast_sink_mv) [expr {1e3 * sqrt(1e-24 * 0.45 * 2e-12 / 80e-6 / 2) / 1e-12}] 0.003
-near "noise post precise sink" $noise(sink_mv) [expr {1e3 * sqrt(4e-24 * 0.45 * 2e-12 / 20e-6 / 2) / 1e-12}] 0.01
+near "noise post fast sink at 0.1 V" $noise(fast_sink_mv) [expr {1e3 * sqrt(1e-24 * 0.65 * 2e-12 / 80e-6 / 2) / 1e-12}] 0.003
+near "noise post fast worst input" $noise(fast_worst_input_v) 0.1 1e-9
+near "noise post precise sink at 0.9 V" $noise(sink_mv) [expr {1e3 * sqrt(16e-24 * 0.25 * 2e-12 / 20e-6 / 2) / 1e-12}] 0.01
+near "noise post precise worst input" $noise(worst_input_v) 0.9 1e-9
 near "noise post precise total" $noise(input_mv) [expr {sqrt($noise(ktc_mv) ** 2 + $noise(detector_mv) ** 2 + $noise(sink_mv) ** 2)}] 1e-3
+near "noise post fast total" $noise(fast_input_mv) [expr {sqrt($noise(ktc_mv) ** 2 + $noise(detector_mv) ** 2 + $noise(fast_sink_mv) ** 2)}] 1e-3
 fails "noise post with a garbled gain" {exec tclsh $script [file join $here cases noise_garbled] 27}
 fails "noise post without the precise spectrum" {exec tclsh $script [file join $here cases noise_missing] 27}
 fails "noise post with no folder" {exec tclsh $script [file join $here cases no_such] 27}

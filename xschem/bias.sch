@@ -73,20 +73,20 @@ C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=0.5u l=29u model=rppd body=vss spic
 C {lab_pin.sym} 0 -430 0 1 {name=l33 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -370 0 1 {name=l34 sig_type=std_logic lab=gate_ref}
 T {15 kOhm, lifts the cascode gate so the mirror drains sit near 0.3 V} 110 -410 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MRC w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MRC w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=gate_ref}
 C {lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -230 0 1 {name=l37 sig_type=std_logic lab=tail_ref}
 C {lab_pin.sym} 20 -260 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {reference cascode, as MC1} 110 -270 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MRB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {reference cascode, as MC1, wide and short so it needs little drain voltage at the trip} 110 -270 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MRB w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -150 0 1 {name=l39 sig_type=std_logic lab=tail_ref}
 C {lab_pin.sym} -20 -120 0 0 {name=l40 sig_type=std_logic lab=gate_ref}
 C {lab_pin.sym} 20 -90 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -120 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {reference unit, takes IREF} 110 -130 0 0 0.22 0.22 {}
+T {reference unit, as MB1, long for low flicker noise} 110 -130 0 0 0.22 0.22 {}
 T {Power-down} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MPDI w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -105,14 +105,10 @@ T {grounds the mirror gate line through RF} 110 250 0 0 0.22 0.22 {}
 T {MPDG sits on the reference side, so its leakage at ff and 105 C} 0 330 0 0 0.22 0.22 {}
 T {drops nothing across RF.} 0 355 0 0 0.22 0.22 {}
 T {Gate filter} 700 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 -400 0 0 {name=RF w=0.5u l=42u model=rppd body=vss spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rppd.sym} 700 -400 0 0 {name=RF w=0.5u l=12u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 700 -430 0 1 {name=l51 sig_type=std_logic lab=gate_ref}
 C {lab_pin.sym} 700 -370 0 1 {name=l52 sig_type=std_logic lab=gate}
-T {131 kOhm in six legs, rppd for its small temperature coefficient} 810 -410 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -260 0 0 {name=CF model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -290 0 1 {name=l53 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 700 -230 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {1 pF, about 150 ns with RF and the unit gates} 810 -270 0 0 0.22 0.22 {}
+T {about 35 kOhm in two legs, rppd for its small temperature coefficient} 810 -410 0 0 0.22 0.22 {}
 T {Start-up bypass of RF} 700 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -20 0 0 {name=MTP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -201,28 +197,28 @@ T {shorts RF after EN rises, n-well on GATE_REF} 1510 770 0 0 0.22 0.22 {}
 T {While the bypass is on, the reference charges CF directly, so RF and CF only have to} 1400 850 0 0 0.22 0.22 {}
 T {settle the release step. A lone pfet with a slow edge injects less than a full gate.} 1400 875 0 0 0.22 0.22 {}
 T {Output units, 10 uA each} 0 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MC1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MC1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1210 0 1 {name=l103 sig_type=std_logic lab=isink}
 C {lab_pin.sym} -20 1240 0 0 {name=l104 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1270 0 1 {name=l105 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 20 1240 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {cascode 1} 110 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1350 0 1 {name=l107 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 1380 0 0 {name=l108 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 1410 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1380 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {unit 1} 110 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1240 0 0 {name=MC2 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1240 0 0 {name=MC2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 300 1210 0 1 {name=l111 sig_type=std_logic lab=isink}
 C {lab_pin.sym} 260 1240 0 0 {name=l112 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 300 1270 0 1 {name=l113 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 300 1240 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {cascode 2} 390 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1380 0 0 {name=MB2 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1380 0 0 {name=MB2 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 300 1350 0 1 {name=l115 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 260 1380 0 0 {name=l116 sig_type=std_logic lab=gate}
@@ -243,14 +239,14 @@ C {lab_pin.sym} 680 1000 0 0 {name=l124 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 720 1030 0 1 {name=l125 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 720 1000 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {to VDD, precise} 810 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=MC3 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=MC3 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1210 0 1 {name=l127 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 540 1240 0 0 {name=l128 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 580 1270 0 1 {name=l129 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 580 1240 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {cascode 3} 670 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1350 0 1 {name=l131 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 540 1380 0 0 {name=l132 sig_type=std_logic lab=gate}
@@ -271,14 +267,14 @@ C {lab_pin.sym} 960 1000 0 0 {name=l140 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 1000 1030 0 1 {name=l141 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 1000 1000 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {to VDD, precise} 1090 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1240 0 0 {name=MC4 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1240 0 0 {name=MC4 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1210 0 1 {name=l143 sig_type=std_logic lab=drain4}
 C {lab_pin.sym} 820 1240 0 0 {name=l144 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 860 1270 0 1 {name=l145 sig_type=std_logic lab=tail4}
 C {lab_pin.sym} 860 1240 0 1 {name=l146 sig_type=std_logic lab=vss}
 T {cascode 4} 950 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1380 0 0 {name=MB4 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1380 0 0 {name=MB4 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1350 0 1 {name=l147 sig_type=std_logic lab=tail4}
 C {lab_pin.sym} 820 1380 0 0 {name=l148 sig_type=std_logic lab=gate}
@@ -299,14 +295,14 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l156 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 1280 1030 0 1 {name=l157 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 1280 1000 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {to VDD, precise} 1370 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=MC5 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=MC5 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1210 0 1 {name=l159 sig_type=std_logic lab=drain5}
 C {lab_pin.sym} 1100 1240 0 0 {name=l160 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1140 1270 0 1 {name=l161 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 1140 1240 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {cascode 5} 1230 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1380 0 0 {name=MB5 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1380 0 0 {name=MB5 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1140 1350 0 1 {name=l163 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 1100 1380 0 0 {name=l164 sig_type=std_logic lab=gate}
@@ -327,14 +323,14 @@ C {lab_pin.sym} 1520 1000 0 0 {name=l172 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 1560 1030 0 1 {name=l173 sig_type=std_logic lab=drain6}
 C {lab_pin.sym} 1560 1000 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {to VDD, precise} 1650 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MC6 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MC6 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 1210 0 1 {name=l175 sig_type=std_logic lab=drain6}
 C {lab_pin.sym} 1380 1240 0 0 {name=l176 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1420 1270 0 1 {name=l177 sig_type=std_logic lab=tail6}
 C {lab_pin.sym} 1420 1240 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {cascode 6} 1510 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1380 0 0 {name=MB6 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1380 0 0 {name=MB6 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 1350 0 1 {name=l179 sig_type=std_logic lab=tail6}
 C {lab_pin.sym} 1380 1380 0 0 {name=l180 sig_type=std_logic lab=gate}
@@ -355,14 +351,14 @@ C {lab_pin.sym} 1800 1000 0 0 {name=l188 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 1840 1030 0 1 {name=l189 sig_type=std_logic lab=drain7}
 C {lab_pin.sym} 1840 1000 0 1 {name=l190 sig_type=std_logic lab=vss}
 T {to VDD, precise} 1930 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1240 0 0 {name=MC7 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1240 0 0 {name=MC7 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 1210 0 1 {name=l191 sig_type=std_logic lab=drain7}
 C {lab_pin.sym} 1660 1240 0 0 {name=l192 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1700 1270 0 1 {name=l193 sig_type=std_logic lab=tail7}
 C {lab_pin.sym} 1700 1240 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {cascode 7} 1790 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1380 0 0 {name=MB7 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1380 0 0 {name=MB7 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 1350 0 1 {name=l195 sig_type=std_logic lab=tail7}
 C {lab_pin.sym} 1660 1380 0 0 {name=l196 sig_type=std_logic lab=gate}
@@ -383,14 +379,14 @@ C {lab_pin.sym} 2080 1000 0 0 {name=l204 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 2120 1030 0 1 {name=l205 sig_type=std_logic lab=drain8}
 C {lab_pin.sym} 2120 1000 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {to VDD, precise} 2210 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1240 0 0 {name=MC8 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1240 0 0 {name=MC8 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1980 1210 0 1 {name=l207 sig_type=std_logic lab=drain8}
 C {lab_pin.sym} 1940 1240 0 0 {name=l208 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1980 1270 0 1 {name=l209 sig_type=std_logic lab=tail8}
 C {lab_pin.sym} 1980 1240 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {cascode 8} 2070 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1380 0 0 {name=MB8 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1380 0 0 {name=MB8 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1980 1350 0 1 {name=l211 sig_type=std_logic lab=tail8}
 C {lab_pin.sym} 1940 1380 0 0 {name=l212 sig_type=std_logic lab=gate}
@@ -399,27 +395,120 @@ C {lab_pin.sym} 1980 1380 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {unit 8} 2070 1370 0 0 0.22 0.22 {}
 T {Units 1 and 2 always feed ISINK. Units 3 to 8 always run and are switched above} 0 1460 0 0 0.22 0.22 {}
 T {their cascodes, to VDD in precise mode, so a MODE change leaves both gate lines alone.} 0 1485 0 0 0.22 0.22 {}
-T {Triode clamp} 2400 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1240 0 0 {name=MCLA w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {Gate and cascode line capacitors} 2700 -520 0 0 0.3 0.3 {}
+T {The filter capacitor sets the kT/C noise of the mirror gate, which every unit passes at its gm/I, so it is four MOS gates of about 1 pF.} 2700 -480 0 0 0.22 0.22 {}
+T {The cascode line carries six more. Without them the falling ISINK pulls the line down through the cascode overlaps during every ramp.} 2700 -455 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MCF1 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 1210 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 1240 0 0 {name=l216 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2420 1270 0 1 {name=l217 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 2420 1240 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {catches ISINK near 0.3 V after the trip} 2510 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1380 0 0 {name=MCLB w=6u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {lab_pin.sym} 2720 -380 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 -350 0 0 {name=l216 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2720 -320 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -350 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {gate filter capacitor, about 1 pF, sits under the MIM array} 2810 -360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -230 0 0 {name=MCF2 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 1350 0 1 {name=l219 sig_type=std_logic lab=clamp_drain}
-C {lab_pin.sym} 2380 1380 0 0 {name=l220 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2420 1410 0 1 {name=l221 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 2420 1380 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {the rest of the clamp, fast mode only} 2510 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MCLS w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {lab_pin.sym} 2720 -260 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 -230 0 0 {name=l220 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2720 -200 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -230 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {gate filter capacitor, about 1 pF, sits under the MIM array} 2810 -240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -110 0 0 {name=MCF3 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2420 1070 0 1 {name=l223 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 1100 0 0 {name=l224 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2420 1130 0 1 {name=l225 sig_type=std_logic lab=clamp_drain}
-C {lab_pin.sym} 2420 1100 0 1 {name=l226 sig_type=std_logic lab=vdd}
-T {enables MCLB, so the clamp level is the same in both modes} 2510 1090 0 0 0.22 0.22 {}
-T {Without the clamp X runs to VSS, the mirror units fall into triode and their} 2400 1460 0 0 0.22 0.22 {}
-T {gate charge moves the filtered gate line by millivolts, which the next ramp sees.} 2400 1485 0 0 0.22 0.22 {}
+C {lab_pin.sym} 2720 -140 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 -110 0 0 {name=l224 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2720 -80 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -110 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {gate filter capacitor, about 1 pF, sits under the MIM array} 2810 -120 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 10 0 0 {name=MCF4 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 -20 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 10 0 0 {name=l228 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2720 40 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 10 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {gate filter capacitor, about 1 pF, sits under the MIM array} 2810 0 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 130 0 0 {name=MCC1 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 100 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 130 0 0 {name=l232 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 160 0 1 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 130 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 120 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MCC2 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 220 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 250 0 0 {name=l236 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 280 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 250 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 370 0 0 {name=MCC3 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 340 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 370 0 0 {name=l240 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 400 0 1 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 370 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 490 0 0 {name=MCC4 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 460 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 490 0 0 {name=l244 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 520 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 490 0 1 {name=l246 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 480 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 610 0 0 {name=MCC5 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 580 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 610 0 0 {name=l248 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 640 0 1 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 610 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 600 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 730 0 0 {name=MCC6 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 700 0 1 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 730 0 0 {name=l252 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 760 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 730 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {cascode line capacitor, about 1 pF} 2810 720 0 0 0.22 0.22 {}
+T {Steering switches, pfet halves} 2000 -520 0 0 0.3 0.3 {}
+T {With an nfet alone a steered drain stops following ISINK near VDD less a threshold and then discharges into ISINK late in the ramp.} 2000 -480 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=MSP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -380 0 1 {name=l255 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 -350 0 0 {name=l256 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 -320 0 1 {name=l257 sig_type=std_logic lab=drain3}
+C {lab_pin.sym} 2020 -350 0 1 {name=l258 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 3} 2110 -360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -230 0 0 {name=MSP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -260 0 1 {name=l259 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 -230 0 0 {name=l260 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 -200 0 1 {name=l261 sig_type=std_logic lab=drain4}
+C {lab_pin.sym} 2020 -230 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 4} 2110 -240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -110 0 0 {name=MSP5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -140 0 1 {name=l263 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 -110 0 0 {name=l264 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 -80 0 1 {name=l265 sig_type=std_logic lab=drain5}
+C {lab_pin.sym} 2020 -110 0 1 {name=l266 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 5} 2110 -120 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 10 0 0 {name=MSP6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 -20 0 1 {name=l267 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 10 0 0 {name=l268 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 40 0 1 {name=l269 sig_type=std_logic lab=drain6}
+C {lab_pin.sym} 2020 10 0 1 {name=l270 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 6} 2110 0 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 130 0 0 {name=MSP7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 100 0 1 {name=l271 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 130 0 0 {name=l272 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 160 0 1 {name=l273 sig_type=std_logic lab=drain7}
+C {lab_pin.sym} 2020 130 0 1 {name=l274 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 7} 2110 120 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 250 0 0 {name=MSP8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2020 220 0 1 {name=l275 sig_type=std_logic lab=isink}
+C {lab_pin.sym} 1980 250 0 0 {name=l276 sig_type=std_logic lab=mode_on}
+C {lab_pin.sym} 2020 280 0 1 {name=l277 sig_type=std_logic lab=drain8}
+C {lab_pin.sym} 2020 250 0 1 {name=l278 sig_type=std_logic lab=vdd}
+T {pfet half of the ISINK switch of unit 8} 2110 240 0 0 0.22 0.22 {}

@@ -629,9 +629,3 @@ C {devices/lab_pin.sym} 4820 -30 2 0 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4820 -60 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4780 -60 0 0 {name=l136 sig_type=std_logic lab=qb}
 T {MNTIN 1.5u/0.13u: drives the ring enable and the control input} 5000 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4800 110 0 0 {name=CTIN
-m=1
-value=15f}
-C {devices/lab_pin.sym} 4800 80 2 0 {name=l137 sig_type=std_logic lab=tin}
-C {devices/lab_pin.sym} 4800 140 2 0 {name=l138 sig_type=std_logic lab=vss}
-T {CTIN 15f: wire estimate to the ring and the control} 5000 100 0 0 0.2 0.2 {}

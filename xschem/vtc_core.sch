@@ -8,6 +8,7 @@ C {iopin.sym} -700 -400 0 0 {name=p1 lab=x}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=c2b}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=pch_b}
 C {ipin.sym} -700 -280 0 0 {name=p4 lab=dcg}
+C {ipin.sym} -700 -260 0 0 {name=p8 lab=tin}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=isink}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
@@ -45,30 +46,30 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -400 80 0 0 {name=MP3 w=1u l=0.13u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 50 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 80 0 0 {name=l18 sig_type=std_logic lab=dcg}
-C {lab_pin.sym} -380 110 0 1 {name=l19 sig_type=std_logic lab=dcg_b}
+C {lab_pin.sym} -380 110 0 1 {name=l19 sig_type=std_logic lab=dcg_n}
 C {lab_pin.sym} -380 80 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {DCG inverter, drives MDCGP and MDUM} -290 70 0 0 0.22 0.22 {}
+T {DCG inverter} -290 70 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 180 0 0 {name=MN3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 150 0 1 {name=l21 sig_type=std_logic lab=dcg_b}
+C {lab_pin.sym} -380 150 0 1 {name=l21 sig_type=std_logic lab=dcg_n}
 C {lab_pin.sym} -420 180 0 0 {name=l22 sig_type=std_logic lab=dcg}
 C {lab_pin.sym} -380 210 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 180 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {DCG inverter, drives MDCGP and MDUM} -290 170 0 0 0.22 0.22 {}
+T {DCG inverter} -290 170 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 320 0 0 {name=MP4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 290 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -420 320 0 0 {name=l26 sig_type=std_logic lab=dcg_b}
-C {lab_pin.sym} -380 350 0 1 {name=l27 sig_type=std_logic lab=dcg_on}
+C {lab_pin.sym} -420 320 0 0 {name=l26 sig_type=std_logic lab=dcg_on}
+C {lab_pin.sym} -380 350 0 1 {name=l27 sig_type=std_logic lab=dcg_b}
 C {lab_pin.sym} -380 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {DCG buffer, drives MDCG} -290 310 0 0 0.22 0.22 {}
+T {drives MDCGP and MDUM} -290 310 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 420 0 0 {name=MN4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 390 0 1 {name=l29 sig_type=std_logic lab=dcg_on}
-C {lab_pin.sym} -420 420 0 0 {name=l30 sig_type=std_logic lab=dcg_b}
+C {lab_pin.sym} -380 390 0 1 {name=l29 sig_type=std_logic lab=dcg_b}
+C {lab_pin.sym} -420 420 0 0 {name=l30 sig_type=std_logic lab=dcg_on}
 C {lab_pin.sym} -380 450 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 420 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {DCG buffer, drives MDCG} -290 410 0 0 0.22 0.22 {}
+T {drives MDCGP and MDUM} -290 410 0 0 0.22 0.22 {}
 T {Precharge} 200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPCH w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -142,3 +143,48 @@ C {capa.sym} 1100 440 0 0 {name=CWN m=1 value=15f}
 C {lab_pin.sym} 1100 410 0 1 {name=l69 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1100 470 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {estimate, n-well of MDCGP to substrate} 1210 430 0 0 0.22 0.22 {}
+T {Sink returns to the dummy at the trip} -400 500 0 0 0.3 0.3 {}
+T {DCG closes only while DCG and TIN are both high, so the sink leaves X when the detector trips} -400 530 0 0 0.22 0.22 {}
+T {and runs on through MDUM, saturated, until the next ramp. No clamp takes current before the trip.} -400 555 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 640 0 0 {name=MP5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 610 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 640 0 0 {name=l72 sig_type=std_logic lab=tin}
+C {lab_pin.sym} -380 670 0 1 {name=l73 sig_type=std_logic lab=tin_n}
+C {lab_pin.sym} -380 640 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {TIN inverter, light load on TIN} -290 630 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 740 0 0 {name=MN5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 710 0 1 {name=l75 sig_type=std_logic lab=tin_n}
+C {lab_pin.sym} -420 740 0 0 {name=l76 sig_type=std_logic lab=tin}
+C {lab_pin.sym} -380 770 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 740 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {TIN inverter} -290 730 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 880 0 0 {name=MP6 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 850 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 880 0 0 {name=l80 sig_type=std_logic lab=dcg_n}
+C {lab_pin.sym} -380 910 0 1 {name=l81 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} -380 880 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {NOR, series pfets twice the inverter width} -290 870 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 980 0 0 {name=MP7 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 950 0 1 {name=l83 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} -420 980 0 0 {name=l84 sig_type=std_logic lab=tin_n}
+C {lab_pin.sym} -380 1010 0 1 {name=l85 sig_type=std_logic lab=dcg_on}
+C {lab_pin.sym} -380 980 0 1 {name=l86 sig_type=std_logic lab=vdd}
+T {NOR, drives MDCG (12u) and MP4} -290 970 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1100 0 0 {name=MN6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 1070 0 1 {name=l87 sig_type=std_logic lab=dcg_on}
+C {lab_pin.sym} -420 1100 0 0 {name=l88 sig_type=std_logic lab=dcg_n}
+C {lab_pin.sym} -380 1130 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 1100 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {NOR} -290 1090 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1200 0 0 {name=MN7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 1170 0 1 {name=l91 sig_type=std_logic lab=dcg_on}
+C {lab_pin.sym} -420 1200 0 0 {name=l92 sig_type=std_logic lab=tin_n}
+C {lab_pin.sym} -380 1230 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 1200 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {NOR, opens DCG about 0.1 ns after TIN falls} -290 1190 0 0 0.22 0.22 {}

@@ -13,6 +13,9 @@ module spotvolt_ctrl_tb;
     logic        mode = 1'bx;
     logic        tin = 1'b0;
     logic [4:0]  ring = 5'bxxxxx;
+    logic        r0 = 1'b0;
+    logic        r3 = 1'b0;
+    logic        glitch = 1'b0;
     logic        pch_b, sin, sgnd, dcg, start, stop, ring_rst;
     logic        bias_en, bias_mode, valid, ovr;
     logic [11:0] data;
@@ -30,7 +33,7 @@ module spotvolt_ctrl_tb;
 
     spotvolt_ctrl dut (
         .clk, .rst_n, .en, .mode, .tin,
-        .p0(ring[0]), .p1(ring[1]), .p2(ring[2]), .p3(ring[3]), .p4(ring[4]),
+        .p0(ring[0]), .p1(ring[1]), .p2(ring[2]), .p3(ring[3]), .p4(ring[4]), .r0, .r3,
         .pch_b, .sin, .sgnd, .dcg, .start, .stop, .ring_rst,
         .bias_en, .bias_mode, .valid, .ovr, .data
     );
@@ -61,10 +64,13 @@ module spotvolt_ctrl_tb;
     end
 
     // Model the gated ring, one stage toggling per step
+    // R0 and R3 are the dividers on P0 and P3 rises beside the ring.
     initial forever begin
         if (ring_rst !== 1'b0) begin
             ring = RING_RESET;
             ring_steps = 0;
+            r0 = 1'b0;
+            r3 = 1'b0;
             @(ring_rst or tin);
         end else if (!tin) begin
             @(ring_rst or tin);
@@ -72,10 +78,31 @@ module spotvolt_ctrl_tb;
             #(step_ps);
             if (tin && ring_rst === 1'b0) begin
                 ring[ring_steps % 5] = ~ring[ring_steps % 5];
+                if (ring_steps % 5 == 0 && ring[0]) r0 = ~r0;
+                if (ring_steps % 5 == 3 && ring[3]) r3 = ~r3;
                 ring_steps++;
             end
         end
     end
+
+    // Pulse P0 once after the freeze, as a ring caught with stage 0
+    // mid-switch does, in the phases where stage 0 moved last
+    always @(negedge tin) begin
+        if (glitch && ring_rst === 1'b0 && p0_moved_last(ring_steps)) begin
+            #200;
+            ring[0] = ~ring[0];
+            if (ring[0]) r0 = ~r0;
+            #300;
+            ring[0] = ~ring[0];
+            if (ring[0]) r0 = ~r0;
+        end
+    end
+
+    // Phases in which stage 0 moved last
+    function automatic logic p0_moved_last(input int steps);
+        int phase = steps % 10;
+        return phase == 0 || phase == 1 || phase == 5 || phase == 6;
+    endfunction
 
     task automatic check(input string name, input logic condition);
         if (condition) passed++;
@@ -95,19 +122,19 @@ module spotvolt_ctrl_tb;
         @(posedge clk);
 
         // Spoil the count that the phase rules out, as a ripple caught mid-carry would
-        if (ring_steps % 10 < 6) begin
-            force dut.rises = 9'h1a5;
-            force dut.rises_over = 1'b1;
+        if (p0_moved_last(ring_steps)) begin
+            force dut.p0_rises = 9'h1a5;
+            force dut.p0_over = 1'b1;
         end else begin
-            force dut.falls = 9'h1a5;
-            force dut.falls_over = 1'b1;
+            force dut.p3_rises = 9'h1a5;
+            force dut.p3_over = 1'b1;
         end
         @(posedge clk);
         #100;
-        release dut.rises;
-        release dut.rises_over;
-        release dut.falls;
-        release dut.falls_over;
+        release dut.p0_rises;
+        release dut.p0_over;
+        release dut.p3_rises;
+        release dut.p3_over;
         if (data === expect_data && ovr === expect_ovr && valid === 1'b1) passed++;
         else begin
             failed++;
@@ -211,6 +238,12 @@ module spotvolt_ctrl_tb;
         for (int steps = 150; steps <= 170; steps++) convert_in_range(steps, 50);
         for (int steps = 315; steps <= 325; steps++) convert_in_range(steps, 50);
         convert_in_range(455, 50);
+
+        // Pulse P0 after each freeze in every phase
+        $display("[%0t ps] P0 pulsed after the freeze", $time);
+        glitch = 1'b1;
+        for (int steps = 190; steps <= 201; steps++) convert_in_range(steps, 50);
+        glitch = 1'b0;
         convert_in_range(636, 35);
         convert_in_range(640, 35);
         convert_in_range(645, 35);
