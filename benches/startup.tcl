@@ -11,14 +11,14 @@ set release 20e-9
 set enable 203.1e-9
 set segment 2.3e-6
 
-# Run one start-up sequence and return its words
-proc run {name mode changes stop} {
-    global folder supply logic input release enable header netlist
+# Deck of one start-up sequence, which writes its words on the clock grid
+proc sequence {name mode changes stop} {
+    global input release enable header netlist
     set options [dict create header $header netlist $netlist control cosim \
         stop $stop vin [list $input {}] rst_n [list 0 [list [list $release 1]]] \
-        en [list 0 [list [list $enable 1]]] mode [list $mode $changes] samples {} saves "" probes {} grid 1]
-    channel::simulate $folder $name [channel::deck "spotvolt start-up, $name" $options]
-    return [channel::grid_words [file join $folder words.txt] $logic]
+        en [list 0 [list [list $enable 1]]] mode [list $mode $changes] samples {} saves "" probes {} \
+        grid 1 wordfile ${name}_words.txt]
+    return [list $name [channel::deck "spotvolt start-up, $name" $options]]
 }
 
 # Time to the first valid code after an event, in us
@@ -29,18 +29,20 @@ proc settle {words event finish mode} {
 }
 
 if {[catch {
-    # EN from power-down in fast mode, then MODE to precise and back
-    set to_precise [expr {$enable + $segment}]
-    set to_fast [expr {$to_precise + $segment}]
-    set finish [expr {$to_fast + $segment}]
-    set words [run fast_enable 0 [list [list $to_precise 1] [list $to_fast 0]] $finish]
-    set enable_fast [settle $words $enable $to_precise 0]
-    set mode_precise [settle $words $to_precise $to_fast 1]
-    set mode_fast [settle $words $to_fast $finish 0]
+    # EN from power-down in each mode, then MODE to the other one, both
+    # sequences at once
+    set change [expr {$enable + $segment}]
+    set finish [expr {$change + $segment}]
+    set jobs [concat [sequence fast_enable 0 [list [list $change 1]] $finish] \
+        [sequence precise_enable 1 [list [list $change 0]] $finish]]
+    channel::simulate_together $folder $jobs
 
-    # EN from power-down in precise mode
-    set words [run precise_enable 1 {} [expr {$enable + $segment}]]
-    set enable_precise [settle $words $enable [expr {$enable + $segment}] 1]
+    set words [channel::grid_words [file join $folder fast_enable_words.txt] $logic]
+    set enable_fast [settle $words $enable $change 0]
+    set mode_precise [settle $words $change $finish 1]
+    set words [channel::grid_words [file join $folder precise_enable_words.txt] $logic]
+    set enable_precise [settle $words $enable $change 1]
+    set mode_fast [settle $words $change $finish 0]
 } message]} {
     puts stderr "startup: $message"
     exit 1

@@ -13,9 +13,9 @@ for {set i 0} {$i <= 32} {incr i} {
 }
 lappend inputs $supply
 
-# Convert every input once in one mode, returning {input code valid over} rows
-proc convert {mode} {
-    global folder supply logic inputs header netlist
+# Deck of one mode, with its sample times and first precharge release
+proc prepare {mode} {
+    global supply logic inputs header netlist
     set period $channel::period
     set length [channel::conversion $mode]
     set blank [expr {$mode ? 6 : 22}]
@@ -54,18 +54,22 @@ proc convert {mode} {
         stop $stop vin [list 0.9 $steps] rst_n [list 0 [list [list $release 1]]] en {1 {}} \
         mode [list $mode {}] samples $samples saves "v(xdut.pch_b) v(xdut.tin)" probes $probes]
     set name [expr {$mode ? "precise" : "fast"}]
-    set text [channel::simulate $folder transfer_$name [channel::deck "spotvolt transfer, $name mode" $options]]
+    return [list transfer_$name [channel::deck "spotvolt transfer, $name mode" $options] $samples [expr {$start + 2 * $period}]]
+}
+
+# Rows {input code valid over} and the mid-scale ramp of one mode from its log
+proc convert {name text samples expected} {
+    global logic inputs
 
     # Check that the control runs on the expected conversion grid
     if {![regexp -line {^first_k2\s*=\s*(\S+)} $text -> k2] || ![string is double -strict $k2]} {
-        error "$name mode: no precharge release found"
+        error "$name: no precharge release found"
     }
-    set expected [expr {$start + 2 * $period}]
     if {abs($k2 - $expected) > 1e-9} {
-        error "$name mode: the first precharge release is at $k2 s, not near $expected s"
+        error "$name: the first precharge release is at $k2 s, not near $expected s"
     }
     if {![regexp -line {^mid_ramp_ns\s*=\s*(\S+)} $text -> ramp] || ![string is double -strict $ramp]} {
-        error "$name mode: no mid-scale ramp measured"
+        error "$name: no mid-scale ramp measured"
     }
 
     set rows {}
@@ -92,10 +96,14 @@ proc figures {rows} {
     return [list $step $span [measure::code_at $xs $codes 0.5]]
 }
 
+# Run both modes at once, one ngspice process each
 if {[catch {
-    lassign [convert 0] fast fast_ramp
+    lassign [prepare 0] fast_name fast_deck fast_samples fast_k2
+    lassign [prepare 1] precise_name precise_deck precise_samples precise_k2
+    set logs [channel::simulate_together $folder [list $fast_name $fast_deck $precise_name $precise_deck]]
+    lassign [convert $fast_name [dict get $logs $fast_name] $fast_samples $fast_k2] fast fast_ramp
     lassign [figures $fast] fast_step fast_span fast_middle
-    lassign [convert 1] precise precise_ramp
+    lassign [convert $precise_name [dict get $logs $precise_name] $precise_samples $precise_k2] precise precise_ramp
     lassign [figures $precise] precise_step precise_span precise_middle
 } message]} {
     puts stderr "transfer: $message"

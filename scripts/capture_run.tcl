@@ -2,31 +2,88 @@
 
 source [file join [file dirname [info script]] channel.tcl]
 
-# Input pairs whose ring counts lie either side of a carry into bit 4 and into bit 5
-# at the typical corner
-set inputs {0.82 0.85 0.145 0.175}
-set folder [file join $channel::root build capture]
-file mkdir $folder
-channel::header [file join $folder header.spice] tt 1.2 27
-channel::leaves [file join $folder cells.spice]
+# Corners: name, process, VDD, VDDD, temperature
+set corners {
+    {tt tt 1.2 1.2 27}
+    {ss_cold_high ss 1.32 1.08 -20}
+    {ff_cold ff 1.32 1.32 -20}
+}
+if {[llength $argv]} {
+    set corners [lmap corner $corners {expr {[lindex $corner 0] in $argv ? $corner : [continue]}}]
+}
 
-# Convert the inputs in fast mode from conversion 6, with either control.
-# Both runs see the same bias, so their codes compare although VALID is still low.
+# Inputs whose ring counts cross the carries into bits 4 and 5 at these corners
+set inputs {0.1 0.2 0.25 0.3 0.5 0.7 0.85 0.9}
 set release 20e-9
+set period $channel::period
+set length [channel::conversion 0]
 lassign [channel::staircase $inputs 6 $release] steps samples
-set results {}
-foreach control {cosim gates} {
+set nodes {start tin p0 p1 p2 p3 p4}
+
+# Prepare one gate-level deck for each corner
+set top [file join $channel::root build capture]
+set jobs {}
+foreach corner $corners {
+    lassign $corner name process supply logic temperature
+    set folder [file join $top $name]
+    file mkdir $folder
+    channel::header [file join $folder header.spice] $process $supply $temperature gear $logic
+    channel::leaves [file join $folder cells.spice]
+    set saves [lmap node $nodes {string cat v(xdut. $node )}]
+    set probes [list "wrdata ring.txt [join $saves]"]
     set options [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \
-        control $control stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
-        rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples saves "" probes {}]
-    set text [channel::simulate $folder capture_$control [channel::deck "spotvolt capture timing, $control" $options]]
-    dict set results $control [channel::words $text $samples 1.2]
+        control gates stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
+        rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples \
+        saves [join $saves] probes $probes]
+    dict set jobs $name [list $folder [channel::deck "spotvolt capture timing, $name" $options] $supply $logic]
 }
 
-# Print both codes of every input
-puts "input_V  d_cosim  gates  difference"
-foreach input $inputs cosim [dict get $results cosim] gates [dict get $results gates] {
-    set a [lindex $cosim 1]
-    set b [lindex $gates 1]
-    puts [format "%7.4f  %7d  %5d  %10d" $input $a $b [expr {$b - $a}]]
+# Run every corner at once
+set commands {}
+foreach {name job} $jobs {
+    lassign $job folder text
+    set handle [open [file join $folder capture.sp] w]
+    puts $handle $text
+    close $handle
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    lappend commands "(cd \"$folder\" && PDK=ihp-sg13g2 ngspice -b capture.sp >capture.log 2>&1)"
 }
+channel::say "running [join [dict keys $jobs] {, }] at once"
+exec sh -c "[join $commands { & }] & wait" 2>@stderr
+
+# Decode each word from the P0 rises between START and TIN fall and the frozen phase
+set misses 0
+foreach {name job} $jobs {
+    lassign $job folder text supply logic
+    set log [measure::slurp [file join $folder capture.log]]
+    set words [channel::words $log $samples $logic]
+    set rows [lrange [split [string trim [measure::slurp [file join $folder ring.txt]]] \n] 1 end]
+    foreach node $nodes {
+        set wave($node) {}
+    }
+    foreach row $rows {
+        set values [regexp -all -inline {\S+} $row]
+        foreach node $nodes column {1 3 5 7 9 11 13} {
+            lappend wave($node) [list [lindex $values 0] [lindex $values $column]]
+        }
+    }
+    puts "$name: VDD $supply V, VDDD $logic V"
+    puts "input_V  p0_rises  phase  decoded  registered  difference"
+    foreach input $inputs word $words sample $samples {
+        set window_end [expr {$sample - $length}]
+        set begin [expr {$window_end - 4 * $period}]
+        set start_rise [channel::crossing $wave(start) [expr {$logic / 2}] rise $begin $window_end]
+        set tin_fall [channel::crossing $wave(tin) [expr {$supply / 2}] fall $start_rise [expr {$window_end + $period}]]
+        set rises [measure::rises $wave(p0) [expr {$supply / 2}] $start_rise $tin_fall]
+        set frozen [expr {$window_end + 1.5 * $period}]
+        set levels [lmap node {p0 p1 p2 p3 p4} {measure::level [channel::value_at $wave($node) $frozen] $supply}]
+        set phase [measure::ring_phase $levels]
+        set decoded [expr {4095 - [measure::ring_steps $rises $phase]}]
+        set registered [lindex $word 1]
+        if {$registered != $decoded} {
+            incr misses
+        }
+        puts [format "%7.3f  %8d  %5d  %7d  %10d  %10d" $input $rises $phase $decoded $registered [expr {$registered - $decoded}]]
+    }
+}
+puts "capture misses: $misses"

@@ -178,7 +178,8 @@ proc channel::deck {title options} {
     if {$grid} {
         lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
         lappend lines "linearize [join [lmap node $outputs {string cat v( $node )}]]"
-        lappend lines "wrdata words.txt [join [lmap node $outputs {string cat v( $node )}]]"
+        set wordfile [expr {[dict exists $options wordfile] ? [dict get $options wordfile] : "words.txt"}]
+        lappend lines "wrdata $wordfile [join [lmap node $outputs {string cat v( $node )}]]"
         lappend lines "setplot tran1"
     }
     set index 0
@@ -197,50 +198,71 @@ proc channel::deck {title options} {
 
 # Run ngspice on a deck in a folder; fail on any error
 proc channel::simulate {folder name text} {
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    say "ngspice $name"
-    set started [clock milliseconds]
+    return [dict get [simulate_together $folder [list $name $text]] $name]
+}
+
+# Run several decks at once, one ngspice process each, and return their logs by name
+proc channel::simulate_together {folder jobs} {
+    variable root
     # Load the kit's device models where the sign-off tool has not set them up
     if {![info exists ::env(SPICE_USERINIT_DIR)]} {
         file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
         set ::env(PDK) ihp-sg13g2
     }
-
     set link [file join $folder spotvolt_cosim.vvp]
-    set compiled [file join $channel::root build rtl spotvolt_cosim.vvp]
+    set compiled [file join $root build rtl spotvolt_cosim.vvp]
     file delete $link
     if {[file exists $compiled]} {
         file link -symbolic $link $compiled
     }
-    if {[catch {exec sh -c "cd \"$folder\" && exec ngspice -b \"$name.sp\"" >$log 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $log)"
+
+    # Start every run, then wait for all of them
+    set commands {}
+    foreach {name text} $jobs {
+        set handle [open [file join $folder $name.sp] w]
+        puts $handle $text
+        close $handle
+        say "ngspice $name"
+        lappend commands "(ngspice -b \"$name.sp\" >\"$name.log\" 2>&1; echo \$? >\"$name.status\")"
     }
-    set text [measure::slurp $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice reported '[string trim $line]' in $log"
+    set started [clock milliseconds]
+    exec sh -c "cd \"$folder\" && [join $commands { & }] & wait" 2>@stderr
+
+    # Check each log
+    set logs {}
+    foreach {name text} $jobs {
+        set log [file join $folder $name.log]
+        set status [string trim [measure::slurp [file join $folder $name.status]]]
+        set text [measure::slurp $log]
+        if {$status ne "0"} {
+            error "ngspice failed on $name with status $status (see $log)"
         }
+        foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
+            if {[regexp $pattern $text line]} {
+                error "ngspice reported '[string trim $line]' in $log"
+            }
+        }
+        dict set logs $name $text
     }
-    say [format "ngspice %s took %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return $text
+    say [format "ngspice %s took %.0f s" [join [dict keys $logs] {, }] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $logs
 }
 
 # Header of a by-hand run at one corner of process, supply and temperature
-proc channel::header {path process supply temperature} {
+proc channel::header {path process supply temperature {method gear} {logic ""}} {
+    if {$logic eq ""} {
+        set logic $supply
+    }
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set corner [dict get {tt typ ss wcs ff bcs} $process]
     set lines [list \
         ".lib $models/cornerMOSlv.lib mos_$process" \
         ".lib $models/cornerRES.lib res_$corner" \
         ".lib $models/cornerCAP.lib cap_$corner" \
-        ".option method=gear" \
+        ".option method=$method" \
         ".temp $temperature" \
         ".param vdd=$supply" \
-        ".param vdig=$supply"]
+        ".param vdig=$logic"]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -314,4 +336,42 @@ proc channel::words {text samples supply} {
         incr index
     }
     return $words
+}
+
+# First time after a start time at which a sampled waveform {time volts}
+# crosses a level in one direction, before an end time
+proc channel::crossing {rows level direction from to} {
+    set previous {}
+    foreach row $rows {
+        lassign $row time volts
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            set passed [expr {$direction eq "rise" ? $v0 < $level && $volts >= $level : $v0 > $level && $volts <= $level}]
+            if {$passed} {
+                set crossing [expr {$t0 + ($level - $v0) * ($time - $t0) / ($volts - $v0)}]
+                if {$crossing > $from && $crossing <= $to} {
+                    return $crossing
+                }
+            }
+        }
+        set previous [list $time $volts]
+    }
+    error "no $direction through $level V between $from and $to s"
+}
+
+# Value of a sampled waveform {time volts} at a time, interpolated
+proc channel::value_at {rows time} {
+    set previous {}
+    foreach row $rows {
+        lassign $row t1 v1
+        if {$t1 >= $time} {
+            if {$previous eq ""} {
+                return $v1
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $row
+    }
+    error "no sample at $time s"
 }

@@ -232,6 +232,78 @@ proc measure::first_valid {words event tolerance hold} {
     return [expr {$first - $event}]
 }
 
+# Rising crossings of a level by a sampled waveform inside a time window,
+# from rows {time volts}
+proc measure::rises {rows level from to} {
+    if {[llength $rows] < 2} {
+        error "rises: [llength $rows] samples, at least 2 needed"
+    }
+    set count 0
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "rises: a sample is '$row', not time and volts"
+        }
+        lassign $row time volts
+        set time [number $time "a time"]
+        set volts [number $volts "a voltage"]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$time <= $t0} {
+                error "rises: times do not rise at $time s"
+            }
+            if {$v0 < $level && $volts >= $level} {
+                set crossing [expr {$t0 + ($level - $v0) * ($time - $t0) / ($volts - $v0)}]
+                if {$crossing > $from && $crossing <= $to} {
+                    incr count
+                }
+            }
+        }
+        set previous [list $time $volts]
+    }
+    return $count
+}
+
+# Phase of the frozen ring from the levels of P0 to P4, 0 to 9 steps after
+# the reset state 0 1 0 1 0
+proc measure::ring_phase {levels} {
+    if {[llength $levels] != 5} {
+        error "ring phase: [llength $levels] levels, not 5"
+    }
+    set code {}
+    foreach level $levels reset {0 1 0 1 0} {
+        if {$level ni {0 1}} {
+            error "ring phase: a level is '$level', not 0 or 1"
+        }
+        lappend code [expr {$level ^ $reset}]
+    }
+    # Steps 1 to 5 set stages 0 to 4 in turn, steps 6 to 10 clear them
+    set ones [tcl::mathop::+ {*}$code]
+    set expected {}
+    for {set stage 0} {$stage < 5} {incr stage} {
+        lappend expected [expr {[lindex $code 0] ? $stage < $ones : $stage >= 5 - $ones}]
+    }
+    if {$code ne $expected} {
+        error "ring phase: the levels [join $levels {}] are no state of the ring"
+    }
+    return [expr {[lindex $code 0] || $ones == 0 ? $ones : 10 - $ones}]
+}
+
+# Ring steps from the P0 rises before the freeze and the frozen phase
+proc measure::ring_steps {rises phase} {
+    set rises [number $rises "a count of P0 rises"]
+    set phase [number $phase "a phase"]
+    if {$phase < 0 || $phase > 9} {
+        error "ring steps: the phase is $phase"
+    }
+    # P0 rises on step 1 of every period
+    set periods [expr {$rises - ($phase >= 1)}]
+    if {$periods < 0} {
+        error "ring steps: $rises P0 rises cannot end in phase $phase"
+    }
+    return [expr {int(10 * $periods + $phase)}]
+}
+
 # Change from one value to another, in % of the first, either direction
 proc measure::change_pct {from to} {
     set from [number $from "a start value"]

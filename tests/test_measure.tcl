@@ -96,6 +96,34 @@ near "charge of white current over 100 ns" [measure::integrated_charge $rows 100
 near "charge of white current over 50 ns" [measure::integrated_charge $rows 50e-9] [expr {sqrt(1e-24 * 50e-9 / 2)}] 1e-19
 fails "charge over no window" {measure::integrated_charge $rows 0}
 
+puts "measure: ring decode"
+set square {}
+for {set i 0} {$i <= 100} {incr i} {
+    lappend square [list [expr {$i * 1e-10}] [expr {($i / 5) % 2 ? 1.2 : 0.0}]]
+}
+# A square wave of 1 ns period that starts low rises at 0.5, 1.5, ... 9.5 ns
+near "rises over the whole wave" [measure::rises $square 0.6 0 1e-8] 10 0
+near "rises inside a window" [measure::rises $square 0.6 2e-9 5e-9] 3 0
+near "no fall counted as a rise" [measure::rises [lmap row $square {list [lindex $row 0] [expr {1.2 - [lindex $row 1]}]}] 0.6 0 0.4e-9] 0 0
+fails "rises with a garbled sample" {measure::rises {{0 0} {1e-9 x}} 0.6 0 1}
+fails "rises with falling times" {measure::rises {{1e-9 0} {0 1.2}} 0.6 0 1}
+set states {{0 1 0 1 0} {1 1 0 1 0} {1 0 0 1 0} {1 0 1 1 0} {1 0 1 0 0} {1 0 1 0 1} {0 0 1 0 1} {0 1 1 0 1} {0 1 0 0 1} {0 1 0 1 1}}
+set good 1
+foreach state $states phase {0 1 2 3 4 5 6 7 8 9} {
+    if {[measure::ring_phase $state] != $phase} {
+        set good 0
+    }
+}
+check "phase of every ring state" $good
+fails "phase of a bubble" {measure::ring_phase {1 0 1 1 1}}
+fails "phase of four levels" {measure::ring_phase {1 0 1 1}}
+fails "phase of an unknown level" {measure::ring_phase {1 0 x 1 0}}
+near "steps in phase 0" [measure::ring_steps 15 0] 150 0
+near "steps just after a P0 rise" [measure::ring_steps 16 1] 151 0
+near "steps in phase 9" [measure::ring_steps 16 9] 159 0
+fails "steps with no rise before phase 3" {measure::ring_steps 0 3}
+fails "steps with a garbled count" {measure::ring_steps 1x 3}
+
 puts "measure: change"
 near "change of a falling current" [measure::change_pct 80e-6 79.6e-6] 0.5 1e-9
 near "change of a rising current" [measure::change_pct 20e-6 20.1e-6] 0.5 1e-9

@@ -397,7 +397,7 @@ T {Units 1 and 2 always feed ISINK. Units 3 to 8 always run and are switched abo
 T {their cascodes, to VDD in precise mode, so a MODE change leaves both gate lines alone.} 0 1485 0 0 0.22 0.22 {}
 T {Gate and cascode line capacitors} 2700 -520 0 0 0.3 0.3 {}
 T {The filter capacitor sets the kT/C noise of the mirror gate, which every unit passes at its gm/I, so it is four MOS gates of about 1 pF.} 2700 -480 0 0 0.22 0.22 {}
-T {The cascode line carries six more. Without them the falling ISINK pulls the line down through the cascode overlaps during every ramp.} 2700 -455 0 0 0.22 0.22 {}
+T {The cascode line carries two more. Without them the falling ISINK pulls the line down through the cascode overlaps during every ramp. More would slow the start after EN, since IREF alone charges the line.} 2700 -455 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MCF1 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2720 -380 0 1 {name=l215 sig_type=std_logic lab=vss}
@@ -440,34 +440,6 @@ C {lab_pin.sym} 2680 250 0 0 {name=l236 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2720 280 0 1 {name=l237 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 250 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {cascode line capacitor, about 1 pF} 2810 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 370 0 0 {name=MCC3 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2720 340 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 370 0 0 {name=l240 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2720 400 0 1 {name=l241 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 370 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {cascode line capacitor, about 1 pF} 2810 360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 490 0 0 {name=MCC4 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2720 460 0 1 {name=l243 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 490 0 0 {name=l244 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2720 520 0 1 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 490 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {cascode line capacitor, about 1 pF} 2810 480 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 610 0 0 {name=MCC5 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2720 580 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 610 0 0 {name=l248 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2720 640 0 1 {name=l249 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 610 0 1 {name=l250 sig_type=std_logic lab=vss}
-T {cascode line capacitor, about 1 pF} 2810 600 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 730 0 0 {name=MCC6 w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2720 700 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 730 0 0 {name=l252 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2720 760 0 1 {name=l253 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 730 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {cascode line capacitor, about 1 pF} 2810 720 0 0 0.22 0.22 {}
 T {Steering switches, pfet halves} 2000 -520 0 0 0.3 0.3 {}
 T {With an nfet alone a steered drain stops following ISINK near VDD less a threshold and then discharges into ISINK late in the ramp.} 2000 -480 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=MSP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u

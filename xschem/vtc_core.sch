@@ -130,19 +130,6 @@ C {sg13g2_pr/cap_cmim.sym} 1610 -130 0 0 {name=C2D model=cap_cmim w=12.9u l=12.9
 C {lab_pin.sym} 1610 -160 0 1 {name=l63 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1610 -100 0 1 {name=l64 sig_type=std_logic lab=c2b}
 T {250 fF units, X on the top plate} 1100 -60 0 0 0.22 0.22 {}
-T {Wire loads (estimate)} 1100 40 0 0 0.3 0.3 {}
-C {capa.sym} 1100 160 0 0 {name=CWX m=1 value=10f}
-C {lab_pin.sym} 1100 130 0 1 {name=l65 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1100 190 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {estimate, X across the array} 1210 150 0 0 0.22 0.22 {}
-C {capa.sym} 1100 300 0 0 {name=CWB m=1 value=15f}
-C {lab_pin.sym} 1100 270 0 1 {name=l67 sig_type=std_logic lab=c2b}
-C {lab_pin.sym} 1100 330 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {estimate, C2B across the array} 1210 290 0 0 0.22 0.22 {}
-C {capa.sym} 1100 440 0 0 {name=CWN m=1 value=15f}
-C {lab_pin.sym} 1100 410 0 1 {name=l69 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1100 470 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {estimate, n-well of MDCGP to substrate} 1210 430 0 0 0.22 0.22 {}
 T {Sink returns to the dummy at the trip} -400 500 0 0 0.3 0.3 {}
 T {DCG closes only while DCG and TIN are both high, so the sink leaves X when the detector trips} -400 530 0 0 0.22 0.22 {}
 T {and runs on through MDUM, saturated, until the next ramp. No clamp takes current before the trip.} -400 555 0 0 0.22 0.22 {}

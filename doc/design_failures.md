@@ -63,3 +63,40 @@ phase are now masked until the window end, and the logic takes 0.352 mW, the cha
 With every testbench sharing the eight cores, the ff transfer run (fast and precise mode in
 one sample) needed more than the 45 minutes that its testbench allowed, and the sign-off
 stopped it. The whole-channel testbenches now allow 100 minutes a run.
+
+## A pulse on P0 after the freeze moved the code by one period
+
+At ff in precise mode the 0.1 V code read 10 codes low with VDDD at 1.08 V. TIN fell just as ring
+stage 0 began to switch. The stage was cut part-way, its keeper took 0.35 to 0.55 ns to resolve,
+and meanwhile the P0 buffer made one full pulse. Both counts, which were taken on the two edges of
+P0, gained a period, so no choice between them could recover. VDDD only moved the freeze by about
+3 ps against the ring. The second count is now taken on P3 rises, and the phases in which stage 0
+moved last (0, 1, 5 and 6) use it. The control's test pulses P0 after every freeze in those phases.
+
+## The step from 0 V to 0.1 V looked short at ff
+
+The precise code moved 106 to 116 codes from 0 V to 0.1 V at ff, against about 148 expected from
+the slope. The expectation was wrong. The precise slope at ff is about 119 codes for 0.1 V (four
+times the fast span of 238 over 0.8 V). The remaining 3 codes are the ramp memory of a 0 V ramp
+after 0.9 V conversions, and the rest was the pulse above.
+
+## The sink current fell during each ramp
+
+With the clamp gone and DCG opening at the trip, the current that the bias delivered still fell by
+4.6% from the start of the 0.1 V ramp to the trip at tt. Three causes were found in the waveforms.
+The falling ISINK pulled the cascode gate line down through the cascode overlaps by up to 60 mV
+during the ramp. The steered units' drains stopped following ISINK near VDD less a threshold and
+discharged into it late in the ramp. The 1 um by 2 um mirror devices left saturation near a drain
+voltage of 0.35 V. The cascode line now carries 2 pF of MOS capacitance, the steering switches are
+transmission gates, the mirror units are 3 um by 4 um and the cascodes 8 um by 0.5 um. The change
+is 0.7% at tt and 1.3% (fast) at ss and 2.0% at ff, where the cascode's gate-source voltage falls
+faster with temperature than the mirror's and the tail node rises. A 6 pF cascode line gained
+only 0.15% more and delayed the start after EN, because IREF alone charges the line.
+
+## The mirror gate filter set the noise
+
+At the 0.1 V ramp the precise noise was 0.795 mV at ff. A breakdown of the sink's noise showed the
+filter resistor's thermal noise first, then the reference device's flicker noise, then the units'
+own flicker noise. The filter's 1 pF MIM capacitor became four MOS capacitors of about 1 pF each
+under a 12 um resistor, and the reference and mirror devices grew to 3 um by 4 um. The precise
+noise is 0.614 mV at ff.
