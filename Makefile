@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist demo capture-run test test-measure signoff clean
+.PHONY: all netlist demo capture-run speed-run test test-measure signoff clean
 
 all: netlist rtl synth demo
 
@@ -25,6 +25,11 @@ demo: netlist rtl
 capture-run: netlist rtl synth
 	tclsh scripts/capture_run.tcl
 
+# Cost of one whole-channel slice against an earlier revision, outside CI
+SPEED_BEFORE ?= 15e38b3
+speed-run: netlist rtl
+	tclsh scripts/speed_run.tcl $(SPEED_BEFORE) gear 50p
+
 # Tests, then the sign-off of every configuration
 test: netlist rtl synth test-measure test-rtl signoff
 
@@ -40,6 +45,7 @@ signoff: netlist rtl synth
 # Block fragments
 include mk/control.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 clean:
 	rm -rf build

@@ -134,7 +134,7 @@ meas tran reset_r0 find v(r0) at=2.9n
 meas tran reset_r3 find v(r3) at=2.9n
 let divider_errors = 0
 if reset_r0 > level or reset_r3 > level
-  echo "error: a divider is not cleared by the reset"
+  echo "divider check: a divider is not cleared by the reset"
   let divider_errors = divider_errors + 1
 end
 foreach tap 0 3
@@ -150,7 +150,7 @@ foreach tap 0 3
       meas tran out_cross when v(r$tap)=$&level cross=$&k to=99n
       let lag = out_cross - tap_rise
       if out_cross < 0 or lag < 0 or lag > period / 2
-        echo "error: divider $tap, rise $&k of its tap, output crossing $&k lags by $&lag"
+        echo "divider check: divider $tap, rise $&k of its tap, output crossing $&k lags by $&lag"
         let divider_errors = divider_errors + 1
       end
       let k = k + 1
@@ -160,7 +160,7 @@ foreach tap 0 3
   let extra = -1
   meas tran extra when v(r$tap)=$&level cross=$&k to=99n
   if extra > 0
-    echo "error: divider $tap toggles more often than its tap rises"
+    echo "divider check: divider $tap toggles more often than its tap rises"
     let divider_errors = divider_errors + 1
   end
   echo "divider $tap: $&rises rises of its tap"
@@ -168,7 +168,7 @@ end
 meas tran second_r0 find v(r0) at=110n
 meas tran second_r3 find v(r3) at=110n
 if second_r0 > level or second_r3 > level
-  echo "error: a divider is not cleared by the second reset"
+  echo "divider check: a divider is not cleared by the second reset"
   let divider_errors = divider_errors + 1
 end
 

@@ -168,6 +168,28 @@ meas tran sink_early find i(vsink) at=$&t_early
 meas tran sink_trip find i(vsink) at=$&t_crossed
 meas tran detector_trip find i(vdetector) at=$&t_crossed
 echo "vtc_sink_precise $&sink_early $&sink_trip $&detector_trip"
+
+* Convert 0.1 V in fast mode with the control's phases at 1.08 V
+echo "vtc: converting 0.1 V in fast mode with the logic supply at 1.08 V"
+alter ven dc=1.08
+alter vmode dc=0
+alter @vpch[pulse] = [ 0 1.08 1512.5n 100p 100p 37.4n 50n ]
+alter @vsin[pulse] = [ 1.08 0 1515.6n 100p 100p 34.8n 50n ]
+alter @vsgnd[pulse] = [ 0 1.08 1518.75n 100p 100p 31.15n 50n ]
+alter @vstart[pulse] = [ 0 1.08 1525n 100p 100p 24.9n 50n ]
+alter @vdcg[pulse] = [ 0 1.08 1525n 100p 100p 24.9n 50n ]
+alter @vstop[pulse] = [ 1.08 0 1518.75n 100p 100p 31.15n 50n ]
+tran 0.2n 1560n
+unlet t_discharge t_trip
+meas tran t_discharge when v(dcg)=0.54 rise=1
+meas tran t_trip when v(tin)=$&half_supply fall=1
+let ramp = -1
+let ramp = (t_trip - t_discharge) * 1e9
+if ramp < 0 or ramp > 25.5
+  echo "vtc: the conversion at the low logic supply has no trip within its window"
+  quit 1
+end
+echo "vtc_low_logic $&ramp"
 .endc
 
 .end

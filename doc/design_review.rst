@@ -123,6 +123,127 @@ Second review
        trip.
      - vtc.memory_pct, a row of the project's own, held to 1%
 
+Review of the first cut
+-----------------------
+
+Read from the landed netlists, benches and logs, with probes of precise ramps at three corners, a
+timing of a whole-channel slice, and one reader who had no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The ring outruns its counter. At ss, -20 C and VDD 1.32 V the ring period is 493 ps, P0 is
+       low for 222 ps, and the first counter flop on VDDD 1.08 V needs 285 to 300 ps from clock to
+       Q, so about 210 codes are lost at 0.1 V in fast mode.
+     - serious
+     - tdc_ring divides P0 and P3 rises by two with static toggle flip-flops on VDD, so the
+       control's first flop sees one ring period high and low (divider change, below).
+     - ring.divider_errors at both temperature ends of every corner (row ring_dividers);
+       ``make capture-run`` at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and
+       -20 C (runs below)
+   * - C2
+     - At ff in precise mode the 0.1 V code moved by 10 codes with VDDD at 1.08 V, and the step
+       from 0 V to 0.1 V was 106 to 116 codes against about 148.
+     - serious
+     - The 10 codes were a pulse on P0 after the freeze (D1). The 148 was a wrong expectation,
+       the slope at ff is about 119 codes for 0.1 V, and 3 codes are ramp memory. The P3 count
+       removes the pulse's effect.
+     - the control's test pulses P0 after every freeze in phases 0, 1, 5 and 6; ``make
+       capture-run`` at ss with VDDD 1.08 V below VDD
+   * - C3
+     - The sink clamp carried 0.68 uA near the trip at ff and 105 C in precise mode, and the ramp
+       slope fell by 5.2% near its end.
+     - moderate
+     - DCG closes only while TIN is high, so the sink returns to the dummy at the trip and no clamp
+       is needed. The bias was reworked against the droop (design failures).
+     - vtc.sink_change_pct and precise_sink_change_pct (rows sink_hold_fast and
+       sink_hold_precise, 1% each), vtc.memory_pct. The fast row is missed at ss and ff and
+       stands in ``signoff/pending``.
+   * - C4
+     - Noise and power were taken at mid-scale, not at the 0.1 V ramp, which is 1.38 times longer.
+       The precise noise at ff was then 0.803 mV.
+     - serious
+     - The noise bench takes the ramps of 0.1 V and 0.9 V and prints the worse, and the power
+       bench converts 0.1 V. The gate filter became 4 pF of MOS capacitance and the mirror devices
+       grew, which takes the precise noise at ff to 0.614 mV (estimate from .noise).
+     - noise.input_mv at every corner; power.total_mw at tt
+   * - C5
+     - A row was called met before its run had finished at every corner.
+     - minor
+     - The README's table calls a row met only from a finished run over every corner it names.
+     - the README's table of results
+   * - C6
+     - The last fast word before a mode change was flagged invalid.
+     - minor
+     - A mode change in the cycle that closes a fast window keeps that word's tag.
+     - the control's test, "last fast word before a mode change is valid"
+   * - C7
+     - The SIN, DCG and dummy nfets have their bodies on signal nodes.
+     - open question
+     - One sg13_lv_nmos in an isolated p-well extracts with its body as its own net in Magic,
+       passes the kit's KLayout DRC with zero errors and matches in netgen, so the bodies stay.
+     - ``make pwell-proof`` (layout notes)
+
+Review of the ring-rate dividers
+--------------------------------
+
+One reader who had no part in the design read the proposal to move the first count stages into
+tdc_ring and worked cases through it, with ngspice runs at tt of a ring, a toggle divider and
+freezes swept across a P0 edge. The ss and ff figures of that review were worked out by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A freeze that catches stage 0 mid-switch can make a full P0 pulse 0.6 to 1.6 ns later,
+       and both counts, both on P0, take it. At tt about 2.5e-4 of conversions read 10 codes
+       low. The d_cosim control had the same fault.
+     - moderate
+     - The second count is taken on P3 rises and used in phases 0, 1, 5 and 6, where stage 0 moved
+       last. P3 is far enough from P0 that the count in use never comes from the stage caught
+       mid-switch.
+     - the control's test with P0 pulsed after each freeze
+   * - D2
+     - If the clear reached only the output latch, the fall divider's master would keep the last
+       count through reset.
+     - minor
+     - Both latches of each divider are cleared (a NAND in the master, a NOR in the slave).
+     - ring bench: both dividers read 0 after the first and after a second reset
+   * - D3
+     - The dividers add about a third more devices to every time point of a whole-channel run.
+     - minor
+     - One clock buffer per divider, output from the slave's complementary node. The bias units
+       are merged into fingered devices, and the whole channel integrates with the trapezoidal
+       rule and a 200 ps largest step (cost, below).
+     - ``make speed-run`` (runs below)
+   * - D4
+     - No run covers the case the change fixes, because every corner sets VDDD equal to VDD and
+       d_cosim counts without delay.
+     - moderate
+     - ``make capture-run`` runs the synthesised control at tt, at ss and -20 C with VDD 1.32 V and
+       VDDD 1.08 V, and at ff and -20 C, and checks every word against the P0 rises and the frozen
+       phase of the same run.
+     - ``make capture-run`` (runs below)
+   * - D5
+     - The flow's clocks are defined on P0, which now clocks no flop in the control.
+     - minor
+     - The flow, when built, clocks the counters on R0 and R3 at twice the corner's shortest ring
+       period.
+     - flow.slack_slow_ns and slack_fast_ns, pending until the flow is built
+
 Runs recorded here
 ------------------
 

@@ -10,10 +10,6 @@ cd build/layout
 set devices {
     MCC1 nmos 10 10 1 {vss vss} iref
     MCC2 nmos 10 10 1 {vss vss} iref
-    MCC3 nmos 10 10 1 {vss vss} iref
-    MCC4 nmos 10 10 1 {vss vss} iref
-    MCC5 nmos 10 10 1 {vss vss} iref
-    MCC6 nmos 10 10 1 {vss vss} iref
     MCF1 nmos 10 10 1 {vss vss} gate
     MCF2 nmos 10 10 1 {vss vss} gate
     MCF3 nmos 10 10 1 {vss vss} gate
@@ -75,10 +71,10 @@ set logic_columns {
 # net, lanes from above at the highest.
 set stack {
     {row resistor bottom {} {RC}}
-    {channel {gate_ref iref}}
-    {row cap_iref bottom {} {MCC1 MCC2 MCC3 MCC4 MCC5 MCC6}}
-    {channel {{rail vss ptap} gate timer gate_ref}}
-    {row cap_gate bottom {} {MCF1 MCF2 MCF3 MCF4 MTC RF}}
+    {channel {gate_ref iref timer}}
+    {row cap_iref bottom {} {MCC1 MCC2 MTC}}
+    {channel {{rail vss ptap} gate gate_ref}}
+    {row cap_gate bottom {} {MCF1 MCF2 MCF3 MCF4 RF}}
     {channel {{rail vss ptap} gate gate_ref}}
     {row mirror bottom {} mirror}
     {channel {vss tail_ref tail1 tail3 gate_ref isink drain3 vdd}}
@@ -191,7 +187,7 @@ set made(RF) [dict create cell bias_rf bbox [dict get $resistor_extents bias_rf]
 
 # Generate every device with its gate on the side of its row
 set side_of {}
-foreach name {MCC1 MCC2 MCC3 MCC4 MCC5 MCC6 MCF1 MCF2 MCF3 MCF4 MTC} {
+foreach name {MCC1 MCC2 MCF1 MCF2 MCF3 MCF4 MTC} {
     dict set side_of $name bottom
 }
 foreach name {MN1 MN2 MN3 MN4 MN5 MN6 MBN1 MBN2 MTN MPDI MPDG MS3 MD3 MSWP} {
@@ -228,8 +224,8 @@ proc in_sequence {names} {
     return $centres
 }
 set row_members(resistor) [in_sequence {RC}]
-set row_members(cap_iref) [in_sequence {MCC1 MCC2 MCC3 MCC4 MCC5 MCC6}]
-set row_members(cap_gate) [in_sequence {MCF1 MCF2 MCF3 MCF4 MTC RF}]
+set row_members(cap_iref) [in_sequence {MCC1 MCC2 MTC}]
+set row_members(cap_gate) [in_sequence {MCF1 MCF2 MCF3 MCF4 RF}]
 set row_members(switch) [in_sequence {MSWP}]
 
 set row_members(mirror) {}
@@ -518,7 +514,8 @@ foreach channel $channels {
         lassign $what kind net tap
         set sx [dict get $spine_x $net]
         paint_box metal1 [expr {$sx - 0.3}] [expr {$y - 0.3}] $channel_right($channel_index) [expr {$y + 0.3}]
-        paint_box ${tap}c [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$channel_right($channel_index) - 0.3}] [expr {$y + 0.15}]
+        paint_box $tap [expr {$x0 - 0.5}] [expr {$y - 0.22}] [expr {$channel_right($channel_index) - 0.3}] [expr {$y + 0.22}]
+        paint_box ${tap}c [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$channel_right($channel_index) - 0.5}] [expr {$y + 0.15}]
         paint_box via1 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
         paint_box metal2 [expr {$sx - 0.1}] [expr {$y - 0.4}] [expr {$sx + 0.1}] [expr {$y + 0.4}]
         paint_box via2 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]

@@ -29,7 +29,7 @@ proc via_stack {x y lower upper} {
     }
 }
 
-# ---------------------------------------------------------------- logic strip
+# Logic strip
 
 # Columns from left to right, a pmos over an nmos, as finger width, length,
 # fingers and the nets on the left column, gate and right column
@@ -235,13 +235,13 @@ paint_box ptapc 0.3 [expr {$vss_y - 0.15}] [expr {$logic_width - 0.3}] [expr {$v
 paint_box metal1 0.0 [expr {$vdd_y - 0.3}] $logic_width [expr {$vdd_y + 0.3}]
 paint_box metal1 0.0 [expr {$vss_y - 0.3}] $logic_width [expr {$vss_y + 0.3}]
 
-# ---------------------------------------------------------------- top cell
+# Top cell
 
 cellname create vtc_core
 load vtc_core
 box values 0 0 0 0
 
-# MIM array: bottom plates of 14.1 um, row 0 on top, A is C1 and B is C2
+# MIM array of 14.1 um bottom plates, with row 0 on top, A for C1 and B for C2
 set plate 14.1
 set column_gap 0.8
 set row_gap 2.8
@@ -285,7 +285,7 @@ foreach row {0 1} {
     paint_box metal5 $x2 $y1 $x3 $y2
 }
 
-# C2B: two bars in the row gap, each from a corner B below to an inner B above
+# Tie each lower corner C2 unit to the inner C2 unit above it
 set bar_y1 [expr {$gap_y - 0.5}]
 set bar_y2 [expr {$gap_y + 0.5}]
 foreach {corner inner} {0 1 3 2} {
@@ -303,7 +303,7 @@ foreach {corner inner} {0 1 3 2} {
     paint_box metal5 [expr {max($ix1 + 1.0, $bar_x1)}] $bar_y2 [expr {min($ix2 - 1.0, $bar_x2)}] $iy1
 }
 
-# VDD: a metal5 ring round the array, tied to every A plate at the edge
+# Ring the array with VDD and tie the C1 units at its edge
 set ring_space 0.8
 set ring_width 1.6
 set ring_in_x1 [expr {-$ring_space}]
@@ -326,7 +326,7 @@ lassign [plate_box 1 1] x1 y1
 lassign [plate_box 2 1] x3 y3 x4
 paint_box metal5 [expr {$x1 + 1.0}] $ring_in_y1 [expr {$x4 - 1.0}] $y1
 
-# X: a TopMetal1 strap along each row and one down the middle
+# Strap the top plates along each row and down the middle
 foreach row {0 1} {
     lassign [plate_box 0 $row] x1 y1 x2 y2
     set cy [expr {($y1 + $y2) / 2}]
@@ -336,7 +336,7 @@ set middle_y1 [expr {$plate / 2 - 1.5}]
 set middle_y2 [expr {$plate + $row_gap + $plate / 2 + 1.5}]
 paint_box metal6 [expr {$center_x - 1.5}] $middle_y1 [expr {$center_x + 1.5}] $middle_y2
 
-# X comes down through a metal5 island in the middle of the row gap
+# Bring X down through a metal5 island in the row gap
 set island_x1 [expr {$center_x - 1.4}]
 set island_x2 [expr {$center_x + 1.4}]
 paint_box metal5 $island_x1 $bar_y1 $island_x2 $bar_y2
@@ -346,9 +346,9 @@ paint_box metal4 [expr {$center_x + 0.05}] [expr {$gap_y - 0.25}] [expr {$center
 paint_box via4 [expr {$center_x + 0.8}] [expr {$gap_y - 0.1}] [expr {$center_x + 1.0}] [expr {$gap_y + 0.1}]
 set x_bus_via [expr {$center_x + 0.3}]
 
-# ---------------------------------------------------------------- devices under the array
+# Devices under the array
 
-# The logic strip sits at the lower left, with its tracks running on to the gates
+# Place the logic strip at the lower left
 set logic_x 0.3
 set logic_y 5.8
 box values ${logic_x}um ${logic_y}um ${logic_x}um ${logic_y}um
@@ -386,7 +386,7 @@ proc place_power {name type w l fingers xc} {
         gate_y [expr {$yc - $half_w - 0.27}] gate_x1 [lindex $xs 0] gate_x2 [lindex $xs end]]
 }
 
-# Columns of one net: even ones sit outside, odd ones inside
+# Pick the outer (even) or inner (odd) columns
 proc columns_of {device parity} {
     set picked {}
     set k 0
@@ -454,7 +454,7 @@ set x_drops {}
 set vdd_drops {}
 set well_space 1.8
 
-# Precharge pfet: VDD outside, X inside, tapped to VDD from above
+# Precharge pfet with X inside and its n-well on VDD
 set mpch_well_half 2.0
 set mpch_x [expr {$logic_right + $well_space + $mpch_well_half}]
 set mpch [place_power MPCH sg13_lv_pmos 4.0 0.13 4 $mpch_x]
@@ -471,7 +471,7 @@ via_stack [expr {$mpch_x + 1.25}] $tap_via_y 1 4
 lappend vdd_drops [expr {$mpch_x + 1.25}] $tap_via_y
 drop_gate $mpch $mpch_x pch_g
 
-# DCG pfet: ISINK outside, X inside, its own n-well tapped to X
+# DCG pfet with X inside and its own n-well on X
 set mdcgp_well_half 4.3
 set mdcgp_x [expr {$mpch_well_x2 + $well_space + $mdcgp_well_half}]
 set mdcgp [place_power MDCGP sg13_lv_pmos 2.0 0.3 10 $mdcgp_x]
@@ -490,7 +490,7 @@ paint_box via3 [expr {$isink_start - 0.1}] [expr {[lower_strap_y $mdcgp] - 0.1}]
     [expr {$isink_start + 0.1}] [expr {[lower_strap_y $mdcgp] + 0.1}]
 drop_gate $mdcgp $mdcgp_x dcg_b
 
-# DCG nfet and the dummy share one isolated p-well on ISINK
+# DCG nfet and dummy in one isolated p-well on ISINK
 set ring 1.6
 set hole_margin 0.8
 set hole_x1 [expr {$mdcgp_well_x2 + $well_space + $ring}]
@@ -535,7 +535,7 @@ paint_box ntapc $tx1 [expr {$ty2 - 0.3}] $tx2 $ty2
 paint_box ntapc $tx1 [expr {$ty1 + 0.3}] [expr {$tx1 + 0.3}] [expr {$ty2 - 0.3}]
 paint_box ntapc [expr {$tx2 - 0.3}] [expr {$ty1 + 0.3}] $tx2 [expr {$ty2 - 0.3}]
 
-# The ring takes VDD from above, and the dummy's drain from its right side
+# Tie the ring to VDD and the dummy's drain to the ring
 set ring_via_y [expr {$hole_y2 + 0.45}]
 paint_box metal1 [expr {$mdum_x - 0.3}] [expr {$hole_y2 + 0.2}] [expr {$mdum_x + 0.3}] $ty2
 via_stack $mdum_x $ring_via_y 1 4
@@ -547,15 +547,15 @@ strap [list [lindex [dict get $mdum xs] 1] $side_x] $drain_y
 paint_box metal2 [expr {$side_x - 0.15}] [expr {$drain_y - 0.25}] [expr {$side_x + 0.15}] [expr {$drain_y + 0.25}]
 paint_box via1 [expr {$side_x - 0.1}] [expr {$drain_y - 0.1}] [expr {$side_x + 0.1}] [expr {$drain_y + 0.1}]
 
-# ---------------------------------------------------------------- buses
+# Buses and ports
 
-# Gate lines run on from the logic strip on their own tracks
+# Run the gate lines on from the strip
 foreach net $outputs {
     set y [logic_track $net]
     paint_box metal3 [expr {$logic_right - 0.3}] [expr {$y - 0.1}] [expr {[dict get $gate_lines $net] + 0.15}] [expr {$y + 0.1}]
 }
 
-# X: metal3 risers from every device into a bus under the island, out to the right edge
+# Raise X from every device to its bus under the island
 foreach {x y} $x_drops {
     paint_box metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$x_bus_y + 0.2}]
 }
@@ -563,12 +563,12 @@ set first_x [lindex $x_drops 0]
 paint_box metal3 [expr {$first_x - 0.15}] [expr {$x_bus_y - 0.2}] $edge_x2 [expr {$x_bus_y + 0.2}]
 paint_box via3 [expr {$x_bus_via - 0.1}] [expr {$gap_y - 0.1}] [expr {$x_bus_via + 0.1}] [expr {$gap_y + 0.1}]
 
-# ISINK: metal4 from the pfet's outer strap over the well tap to the right edge
+# Join ISINK on metal4 and take it to the right edge
 set lower [lower_strap_y $mdcgp]
 paint_box metal4 [expr {$isink_start - 0.2}] [expr {$lower - 0.2}] [expr {$isink_start + 0.2}] [expr {$isink_y + 0.2}]
 paint_box metal4 [expr {$isink_start - 0.2}] [expr {$isink_y - 0.2}] $edge_x2 [expr {$isink_y + 0.2}]
 
-# VDD: metal4 bus above the devices, tied to the ring at both ends
+# Feed VDD on a metal4 bus that meets the ring at both ends
 set vdd_bus_y [expr {$gap_y - 2.6}]
 paint_box metal4 $edge_x1 [expr {$vdd_bus_y - 0.3}] $edge_x2 [expr {$vdd_bus_y + 0.3}]
 foreach x [list [expr {$edge_x1 + 0.8}] [expr {$edge_x2 - 0.8}]] {
@@ -583,12 +583,12 @@ foreach {x y} $vdd_drops {
     paint_box metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $vdd_bus_y
 }
 
-# C2B: a via4 on the left bar and metal4 out to the left edge
+# Take C2B from the left bar to the left edge
 set c2b_x 2.0
 paint_box metal4 $edge_x1 [expr {$gap_y - 0.2}] [expr {$c2b_x + 0.25}] [expr {$gap_y + 0.2}]
 paint_box via4 [expr {$c2b_x - 0.1}] [expr {$gap_y - 0.1}] [expr {$c2b_x + 0.1}] [expr {$gap_y + 0.1}]
 
-# Inputs and the rails out to the left edge
+# Take the inputs and rails to the left edge
 foreach net $inputs {
     set y [logic_track $net]
     paint_box metal3 $edge_x1 [expr {$y - 0.1}] [expr {$logic_x + 0.3}] [expr {$y + 0.1}]

@@ -51,7 +51,8 @@ foreach {name job} $jobs {
 channel::say "running [join [dict keys $jobs] {, }] at once"
 exec sh -c "[join $commands { & }] & wait" 2>@stderr
 
-# Decode each word from the P0 rises between START and TIN fall and the frozen phase
+# Decode each word from the P0 rises between START and TIN fall and the frozen phase.
+# A word flagged OVR ended its ramp at STOP and is not compared.
 set misses 0
 foreach {name job} $jobs {
     lassign $job folder text supply logic
@@ -80,6 +81,10 @@ foreach {name job} $jobs {
         set phase [measure::ring_phase $levels]
         set decoded [expr {4095 - [measure::ring_steps $rises $phase]}]
         set registered [lindex $word 1]
+        if {[lindex $word 3]} {
+            puts [format "%7.3f  %8d  %5d  %7d  %10s" $input $rises $phase $decoded over]
+            continue
+        }
         if {$registered != $decoded} {
             incr misses
         }

@@ -6,6 +6,8 @@ namespace eval channel {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 6.25e-9
     variable edge 100e-12
+    variable method trap
+    variable max_step 200p
 }
 
 # Report progress on stderr, which the sign-off tool does not parse
@@ -137,6 +139,11 @@ proc channel::deck {title options} {
             lappend lines ".include \"$file\""
         }
     }
+    # Integrate with the whole channel's own method, which overrides the header's
+    set method [expr {[dict exists $options method] ? [dict get $options method] : $channel::method}]
+    set max_step [expr {[dict exists $options max_step] ? [dict get $options max_step] : $channel::max_step}]
+    lappend lines ".option method=$method"
+
     # KLU runs the few thousand transistors of the synthesised control more than twice as fast
     if {[dict get $options control] eq "gates"} {
         lappend lines ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
@@ -172,7 +179,7 @@ proc channel::deck {title options} {
     # Words at the sample times
     lappend lines "" ".control" "set num_threads=1" "save [join [lmap node $outputs {string cat v( $node )}]] [dict get $options saves]"
     set grid [expr {[dict exists $options grid] && [dict get $options grid]}]
-    lappend lines "tran [expr {$grid ? {6.25n} : {10p}}] [format %.6g [dict get $options stop]] 0 50p"
+    lappend lines "tran [expr {$grid ? {6.25n} : {10p}}] [format %.6g [dict get $options stop]] 0 $max_step"
 
     # Words on the clock grid, just ahead of each rising edge
     if {$grid} {

@@ -2,18 +2,15 @@
 
 source [file join [file dirname [info script]] channel.tcl]
 
-# Usage: tclsh scripts/speed_run.tcl BEFORE_REVISION [BEFORE_METHOD AFTER_METHOD]
-lassign $argv revision before_method after_method
-if {$revision eq ""} {
-    puts stderr "usage: tclsh scripts/speed_run.tcl BEFORE_REVISION \[BEFORE_METHOD AFTER_METHOD\]"
+# Usage: tclsh scripts/speed_run.tcl BEFORE_REVISION BEFORE_METHOD BEFORE_MAX_STEP
+# The working tree runs with the channel's own method and largest step.
+lassign $argv revision before_method before_step
+if {$before_step eq ""} {
+    puts stderr "usage: tclsh scripts/speed_run.tcl BEFORE_REVISION BEFORE_METHOD BEFORE_MAX_STEP"
     exit 2
 }
-if {$before_method eq ""} {
-    set before_method gear
-}
-if {$after_method eq ""} {
-    set after_method gear
-}
+set after_method $channel::method
+set after_step $channel::max_step
 set top $channel::root
 set folder [file join $top build speed]
 file delete -force $folder
@@ -31,17 +28,18 @@ set inputs {0.1 0.3 0.5 0.7 0.9}
 set release 20e-9
 lassign [channel::staircase $inputs 12 $release] steps samples
 set commands {}
-foreach side {before after} root [list $tree $top] method [list $before_method $after_method] {
+foreach side {before after} root [list $tree $top] method [list $before_method $after_method] \
+        step [list $before_step $after_step] {
     set run [file join $folder $side]
     file mkdir $run
-    channel::header [file join $run header.spice] tt 1.2 27 $method
+    channel::header [file join $run header.spice] tt 1.2 27
     set channel::root $root
     channel::leaves [file join $run cells.spice]
     set options [dict create header [file join $run header.spice] netlist [file join $run cells.spice] \
         control cosim stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples saves "" \
-        probes [list "rusage trantime tranpoints traniter"]]
-    set text [channel::deck "spotvolt cost slice, $side, method $method" $options]
+        method $method max_step $step probes [list "rusage trantime tranpoints traniter"]]
+    set text [channel::deck "spotvolt cost slice, $side, method $method, largest step $step" $options]
     set handle [open [file join $run slice.sp] w]
     puts $handle $text
     close $handle

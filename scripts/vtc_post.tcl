@@ -28,6 +28,14 @@ if {[catch {
     lassign [measure::fit_line $xs $ys] slope
     set memory_pct [expr {100.0 * abs($after_high - $after_low) / abs($slope * 0.8)}]
 
+    # The 0.1 V ramp with the logic supply at 1.08 V against the first one
+    set low_logic [measure::tagged [measure::slurp $log] vtc_low_logic 1]
+    if {[llength $low_logic] != 1} {
+        error "[llength $low_logic] vtc_low_logic lines in $log, not 1"
+    }
+    set first [lindex $ys [lsearch -real $xs 0.1]]
+    set logic_shift_pct [expr {100.0 * abs([lindex $low_logic 0 0] - $first) / abs($slope * 0.8)}]
+
     # Sink current from the start of the 0.1 V ramp to the trip, in each mode
     foreach mode {fast precise} {
         set rows [measure::tagged [measure::slurp $log] vtc_sink_$mode 3]
@@ -48,3 +56,4 @@ puts [format "sink_change_pct = %.4f" $change_fast]
 puts [format "precise_sink_change_pct = %.4f" $change_precise]
 puts [format "detector_input_ua = %.4f" $detector_fast]
 puts [format "precise_detector_input_ua = %.4f" $detector_precise]
+puts [format "logic_shift_pct = %.4f" $logic_shift_pct]

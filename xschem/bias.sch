@@ -196,204 +196,50 @@ C {lab_pin.sym} 1420 780 0 1 {name=l102 sig_type=std_logic lab=gate_ref}
 T {shorts RF after EN rises, n-well on GATE_REF} 1510 770 0 0 0.22 0.22 {}
 T {While the bypass is on, the reference charges CF directly, so RF and CF only have to} 1400 850 0 0 0.22 0.22 {}
 T {settle the release step. A lone pfet with a slow edge injects less than a full gate.} 1400 875 0 0 0.22 0.22 {}
-T {Output units, 10 uA each} 0 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MC1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+T {Output units, 10 uA a finger} 0 980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MC1 w=16u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1210 0 1 {name=l103 sig_type=std_logic lab=isink}
 C {lab_pin.sym} -20 1240 0 0 {name=l104 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1270 0 1 {name=l105 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 20 1240 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {cascode 1} 110 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+T {cascodes of units 1 and 2, two fingers} 110 1230 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=6u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1350 0 1 {name=l107 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 1380 0 0 {name=l108 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 1410 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1380 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {unit 1} 110 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1240 0 0 {name=MC2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 300 1210 0 1 {name=l111 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 260 1240 0 0 {name=l112 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 300 1270 0 1 {name=l113 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 300 1240 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {cascode 2} 390 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1380 0 0 {name=MB2 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 300 1350 0 1 {name=l115 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 260 1380 0 0 {name=l116 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 300 1410 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 1380 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {unit 2} 390 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1100 0 0 {name=MS3 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {units 1 and 2, two fingers} 110 1370 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1100 0 0 {name=MS3 w=6u l=0.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=1.44p ad=1.14p ps=10.88u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1070 0 1 {name=l119 sig_type=std_logic lab=isink}
 C {lab_pin.sym} 540 1100 0 0 {name=l120 sig_type=std_logic lab=mode_b}
 C {lab_pin.sym} 580 1130 0 1 {name=l121 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 580 1100 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {to ISINK, fast} 670 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MD3 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MD3 w=6u l=0.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=1.44p ad=1.14p ps=10.88u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 970 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1000 0 0 {name=l124 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 720 1030 0 1 {name=l125 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 720 1000 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {to VDD, precise} 810 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=MC3 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1240 0 0 {name=MC3 w=48u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1210 0 1 {name=l127 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 540 1240 0 0 {name=l128 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 580 1270 0 1 {name=l129 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 580 1240 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {cascode 3} 670 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+T {cascodes of units 3 to 8, six fingers} 670 1230 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=18u l=4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=4.32p ad=3.42p ps=26.88u pd=20.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1350 0 1 {name=l131 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 540 1380 0 0 {name=l132 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 580 1410 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1380 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {unit 3} 670 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MS4 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1070 0 1 {name=l135 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 820 1100 0 0 {name=l136 sig_type=std_logic lab=mode_b}
-C {lab_pin.sym} 860 1130 0 1 {name=l137 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 860 1100 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {to ISINK, fast} 950 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1000 0 0 {name=MD4 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 970 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 1000 0 0 {name=l140 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 1000 1030 0 1 {name=l141 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 1000 1000 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {to VDD, precise} 1090 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1240 0 0 {name=MC4 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1210 0 1 {name=l143 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 820 1240 0 0 {name=l144 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 860 1270 0 1 {name=l145 sig_type=std_logic lab=tail4}
-C {lab_pin.sym} 860 1240 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {cascode 4} 950 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1380 0 0 {name=MB4 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1350 0 1 {name=l147 sig_type=std_logic lab=tail4}
-C {lab_pin.sym} 820 1380 0 0 {name=l148 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 860 1410 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 1380 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {unit 4} 950 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1100 0 0 {name=MS5 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1140 1070 0 1 {name=l151 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1100 1100 0 0 {name=l152 sig_type=std_logic lab=mode_b}
-C {lab_pin.sym} 1140 1130 0 1 {name=l153 sig_type=std_logic lab=drain5}
-C {lab_pin.sym} 1140 1100 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {to ISINK, fast} 1230 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=MD5 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 970 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 1000 0 0 {name=l156 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 1280 1030 0 1 {name=l157 sig_type=std_logic lab=drain5}
-C {lab_pin.sym} 1280 1000 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {to VDD, precise} 1370 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1240 0 0 {name=MC5 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1140 1210 0 1 {name=l159 sig_type=std_logic lab=drain5}
-C {lab_pin.sym} 1100 1240 0 0 {name=l160 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1140 1270 0 1 {name=l161 sig_type=std_logic lab=tail5}
-C {lab_pin.sym} 1140 1240 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {cascode 5} 1230 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1380 0 0 {name=MB5 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1140 1350 0 1 {name=l163 sig_type=std_logic lab=tail5}
-C {lab_pin.sym} 1100 1380 0 0 {name=l164 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1140 1410 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 1380 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {unit 5} 1230 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MS6 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1070 0 1 {name=l167 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1380 1100 0 0 {name=l168 sig_type=std_logic lab=mode_b}
-C {lab_pin.sym} 1420 1130 0 1 {name=l169 sig_type=std_logic lab=drain6}
-C {lab_pin.sym} 1420 1100 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {to ISINK, fast} 1510 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1000 0 0 {name=MD6 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1560 970 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 1000 0 0 {name=l172 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 1560 1030 0 1 {name=l173 sig_type=std_logic lab=drain6}
-C {lab_pin.sym} 1560 1000 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {to VDD, precise} 1650 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MC6 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1210 0 1 {name=l175 sig_type=std_logic lab=drain6}
-C {lab_pin.sym} 1380 1240 0 0 {name=l176 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1420 1270 0 1 {name=l177 sig_type=std_logic lab=tail6}
-C {lab_pin.sym} 1420 1240 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {cascode 6} 1510 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1380 0 0 {name=MB6 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1350 0 1 {name=l179 sig_type=std_logic lab=tail6}
-C {lab_pin.sym} 1380 1380 0 0 {name=l180 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1420 1410 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1380 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {unit 6} 1510 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=MS7 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1070 0 1 {name=l183 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1660 1100 0 0 {name=l184 sig_type=std_logic lab=mode_b}
-C {lab_pin.sym} 1700 1130 0 1 {name=l185 sig_type=std_logic lab=drain7}
-C {lab_pin.sym} 1700 1100 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {to ISINK, fast} 1790 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1000 0 0 {name=MD7 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1840 970 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 1000 0 0 {name=l188 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 1840 1030 0 1 {name=l189 sig_type=std_logic lab=drain7}
-C {lab_pin.sym} 1840 1000 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {to VDD, precise} 1930 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1240 0 0 {name=MC7 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1210 0 1 {name=l191 sig_type=std_logic lab=drain7}
-C {lab_pin.sym} 1660 1240 0 0 {name=l192 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1700 1270 0 1 {name=l193 sig_type=std_logic lab=tail7}
-C {lab_pin.sym} 1700 1240 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {cascode 7} 1790 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1380 0 0 {name=MB7 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1350 0 1 {name=l195 sig_type=std_logic lab=tail7}
-C {lab_pin.sym} 1660 1380 0 0 {name=l196 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1700 1410 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1380 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {unit 7} 1790 1370 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1100 0 0 {name=MS8 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1980 1070 0 1 {name=l199 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1940 1100 0 0 {name=l200 sig_type=std_logic lab=mode_b}
-C {lab_pin.sym} 1980 1130 0 1 {name=l201 sig_type=std_logic lab=drain8}
-C {lab_pin.sym} 1980 1100 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {to ISINK, fast} 2070 1090 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MD8 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 970 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 1000 0 0 {name=l204 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2120 1030 0 1 {name=l205 sig_type=std_logic lab=drain8}
-C {lab_pin.sym} 2120 1000 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {to VDD, precise} 2210 990 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1240 0 0 {name=MC8 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1980 1210 0 1 {name=l207 sig_type=std_logic lab=drain8}
-C {lab_pin.sym} 1940 1240 0 0 {name=l208 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1980 1270 0 1 {name=l209 sig_type=std_logic lab=tail8}
-C {lab_pin.sym} 1980 1240 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {cascode 8} 2070 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1380 0 0 {name=MB8 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1980 1350 0 1 {name=l211 sig_type=std_logic lab=tail8}
-C {lab_pin.sym} 1940 1380 0 0 {name=l212 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1980 1410 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 1380 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {unit 8} 2070 1370 0 0 0.22 0.22 {}
-T {Units 1 and 2 always feed ISINK. Units 3 to 8 always run and are switched above} 0 1460 0 0 0.22 0.22 {}
+T {units 3 to 8, six fingers} 670 1370 0 0 0.22 0.22 {}
+T {Units 1 and 2 always feed ISINK. Units 3 to 8 always run and are switched together above} 0 1460 0 0 0.22 0.22 {}
 T {their cascodes, to VDD in precise mode, so a MODE change leaves both gate lines alone.} 0 1485 0 0 0.22 0.22 {}
 T {Gate and cascode line capacitors} 2700 -520 0 0 0.3 0.3 {}
 T {The filter capacitor sets the kT/C noise of the mirror gate, which every unit passes at its gm/I, so it is four MOS gates of about 1 pF.} 2700 -480 0 0 0.22 0.22 {}
@@ -442,45 +288,10 @@ C {lab_pin.sym} 2720 250 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {cascode line capacitor, about 1 pF} 2810 240 0 0 0.22 0.22 {}
 T {Steering switches, pfet halves} 2000 -520 0 0 0.3 0.3 {}
 T {With an nfet alone a steered drain stops following ISINK near VDD less a threshold and then discharges into ISINK late in the ramp.} 2000 -480 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=MSP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=MSP3 w=6u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=1.44p ad=1.14p ps=10.88u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 -380 0 1 {name=l255 sig_type=std_logic lab=isink}
 C {lab_pin.sym} 1980 -350 0 0 {name=l256 sig_type=std_logic lab=mode_on}
 C {lab_pin.sym} 2020 -320 0 1 {name=l257 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 2020 -350 0 1 {name=l258 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 3} 2110 -360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -230 0 0 {name=MSP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 -260 0 1 {name=l259 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1980 -230 0 0 {name=l260 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2020 -200 0 1 {name=l261 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 2020 -230 0 1 {name=l262 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 4} 2110 -240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -110 0 0 {name=MSP5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 -140 0 1 {name=l263 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1980 -110 0 0 {name=l264 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2020 -80 0 1 {name=l265 sig_type=std_logic lab=drain5}
-C {lab_pin.sym} 2020 -110 0 1 {name=l266 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 5} 2110 -120 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 10 0 0 {name=MSP6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 -20 0 1 {name=l267 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1980 10 0 0 {name=l268 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2020 40 0 1 {name=l269 sig_type=std_logic lab=drain6}
-C {lab_pin.sym} 2020 10 0 1 {name=l270 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 6} 2110 0 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 130 0 0 {name=MSP7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 100 0 1 {name=l271 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1980 130 0 0 {name=l272 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2020 160 0 1 {name=l273 sig_type=std_logic lab=drain7}
-C {lab_pin.sym} 2020 130 0 1 {name=l274 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 7} 2110 120 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 250 0 0 {name=MSP8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 220 0 1 {name=l275 sig_type=std_logic lab=isink}
-C {lab_pin.sym} 1980 250 0 0 {name=l276 sig_type=std_logic lab=mode_on}
-C {lab_pin.sym} 2020 280 0 1 {name=l277 sig_type=std_logic lab=drain8}
-C {lab_pin.sym} 2020 250 0 1 {name=l278 sig_type=std_logic lab=vdd}
-T {pfet half of the ISINK switch of unit 8} 2110 240 0 0 0.22 0.22 {}
+T {pfet half of the ISINK switch of units 3 to 8} 2110 -360 0 0 0.22 0.22 {}

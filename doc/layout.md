@@ -22,6 +22,8 @@ corners. `make signoff` builds the layouts first.
 | `signoff run signoff/detector.toml` | DRC, LVS, extraction and the delay row at tt, ss and ff | 12 s |
 | `make pwell-proof` | the isolated p-well proof below | 25 s |
 | `klayout -zz -r layout/detector_image.py` | renders the image above | 4.5 s |
+| `signoff run signoff/vtc_core.toml` | DRC, LVS, extraction and the DCG drop row of the VTC core at tt, ss and ff | 14 s |
+| `klayout -zz -r layout/vtc_core_image.py` | renders the VTC core image | 4.2 s |
 
 ## Detector
 
@@ -102,3 +104,59 @@ All four steps pass. The extracted device reads `X0 s g d b sg13_lv_nmos ... w=2
 Magic keeps the isolated body apart from VSS. The DRC reports zero errors. Its density rules
 are left out, since they apply only to a finished tile. netgen reports that the circuits match uniquely. The
 ring net iso connects to no device, so the level above must tie it to VDD.
+
+## VTC core
+
+![VTC core layout](img/vtc_core_layout.png)
+
+C1 and C2 are eight separate 250 fF cap_cmim units (12.9 um square) in two rows of four, placed
+ABBA over BAAB, where A is a C1 unit and B a C2 unit. X is the top plate of every unit, and
+TopMetal1 straps along each row and one down the middle join the top plates. Every unit lies on
+the edge of the array, and each capacitor has two corner units and two inner units, so both see
+the same edges and no dummy unit is drawn. The bottom plates stay on metal5. The inner pair of
+each row is joined across its gap, two bars in the gap between the rows tie each corner C2 unit
+to its inner neighbour above, and a metal5 ring 0.8 um outside the array carries VDD to the
+corner C1 units at the top and the inner pair at the bottom. X comes down through a metal5
+island in the middle of the row gap, clear of every plate, and no via4 lands on a bottom plate.
+
+Every device sits under the lower row, with metal1 to metal4 only. The local buffers and the NOR
+form a strip like the detector's, whose output tracks run on under the switches to their gates.
+MPCH, MDCGP and the isolated p-well of MDCG and MDUM follow to the right. Each switch has its
+source and drain columns strapped on metal3 and a tap row above it. MPCH's n-well is tapped to
+VDD, MDCGP's n-well to X, and the p-well of MDCG and MDUM to ISINK. The p-well is built as in the
+isolated p-well proof below, with its n-well ring tied to VDD inside the block. X runs on a metal3
+bus under the island, ISINK on metal4 over the switches and VDD on a metal4 bus that meets the
+ring at both ends. The device sizes are those of the schematic. The schematic no longer holds
+the wire estimates on X and C2B (CWX, CWB and CWN), because LVS refuses ideal elements.
+
+| Port | Layer | Place |
+|---|---|---|
+| x | metal3 | right edge, level with the row gap |
+| c2b | metal4 | left edge, level with the row gap |
+| pch_b, dcg, tin | metal3 | left edge, on the strip's tracks |
+| isink | metal4 | right edge |
+| vdd, vss | metal1 | left edge, on the strip's rails |
+
+The testbench sinks 80 uA from ISINK with DCG and PCH_B at the logic supply, TIN at VDD and C2B
+at 0 V, and sweeps X from 0.45 V to VDD - 0.05 V. It prints the largest drop from X to ISINK
+(dcg_drop_mv), which the row holds to 50 mV. A second core with DCG open and X held through
+1 GOhm takes an AC run at 1 MHz from C2B and prints the share, C2 / (C1 + C2 + the rest of X).
+
+| Corner | dcg_drop_mv, schematic | dcg_drop_mv, extracted | share, schematic | share, extracted |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 25.17 | 25.17 | 0.4904 | 0.4850 |
+| ss, 1.08 V, -20 C | 49.18 | 49.18 | 0.4911 | 0.4861 |
+| ff, 1.32 V, 105 C | 18.70 | 18.70 | 0.4874 | 0.4816 |
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck of the PDK | zero errors |
+| LVS, Magic and netgen | 26 devices and 8 ports match |
+| Area | 2276.9 um2 (63.6 um by 35.8 um) |
+| Extracted wiring | 126.4 fF, of which 43.8 fF on X |
+
+The drop is set by the devices alone, because only capacitance is extracted, and it stays 0.8 mV
+inside the row at ss. The share at tt puts about 81 fF on X beyond the eight units on the
+extracted layout against 40 fF on the schematic, within the 100 fF budget. Of the 43.8 fF of
+wiring on X, 15.2 fF goes to VDD and 9.0 fF to C2B. The array sets the area, and the devices fill
+less than half of the space under it.
