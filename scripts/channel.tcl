@@ -140,7 +140,11 @@ proc channel::deck {title options} {
         }
     }
     # Integrate with the whole channel's own method, which overrides the header's
-    set method [expr {[dict exists $options method] ? [dict get $options method] : $channel::method}]
+    # The synthesised control stalls the trapezoidal rule on CLK, so it keeps gear
+    set method [expr {[dict get $options control] eq "gates" ? "gear" : $channel::method}]
+    if {[dict exists $options method]} {
+        set method [dict get $options method]
+    }
     set max_step [expr {[dict exists $options max_step] ? [dict get $options max_step] : $channel::max_step}]
     lappend lines ".option method=$method"
 
@@ -233,7 +237,7 @@ proc channel::simulate_together {folder jobs} {
         lappend commands "(ngspice -b \"$name.sp\" >\"$name.log\" 2>&1; echo \$? >\"$name.status\")"
     }
     set started [clock milliseconds]
-    exec sh -c "cd \"$folder\" && [join $commands { & }] & wait" 2>@stderr
+    exec sh -c "cd \"$folder\" && { [join $commands { & }] & wait; }" 2>@stderr
 
     # Check each log
     set logs {}
