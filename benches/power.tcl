@@ -6,7 +6,8 @@ set corner [channel::corner power]
 dict with corner {}
 set reference 10e-6
 
-# Average over four conversions at mid-scale once the bias current is within 1%.
+# Average over four conversions at 0.1 V, whose ramps are the longest and keep
+# the ring running longest, once the bias current is within 1%.
 # The synthesised control makes every simulated nanosecond cost seconds, so the
 # window opens before the blanking ends; the codes are not used here.
 set release 20e-9
@@ -20,7 +21,7 @@ set probes [list \
     "meas tran logic_current avg i(vlogic) from=[format %.6g $from] to=[format %.6g $to]" \
     "meas tran ramps integ v(xdut.tin) from=[format %.6g $from] to=[format %.6g $to]"]
 set options [dict create header $header netlist $netlist control gates \
-    stop [expr {$to + 1e-9}] vin {0.5 {}} rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} \
+    stop [expr {$to + 1e-9}] vin {0.1 {}} rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} \
     samples {} saves "i(vsupply) i(vlogic) v(xdut.tin)" probes $probes]
 
 if {[catch {

@@ -102,6 +102,11 @@ while n < 42
   end
   if n = 0
     echo "ramp_max_ns = $&ramp"
+    unlet t_tin_rise
+    meas tran t_tin_rise when v(tin)=$&half_supply rise=$&k
+    let tin_high = -1
+    let tin_high = (t_trip - t_tin_rise) * 1e9
+    echo "vtc_first_tin $&tin_high"
   end
 
   * Sink current at the start of the 0.1 V ramp and at the trip
@@ -190,6 +195,11 @@ if ramp < 0 or ramp > 25.5
   quit 1
 end
 echo "vtc_low_logic $&ramp"
+unlet t_tin_rise
+meas tran t_tin_rise when v(tin)=$&half_supply rise=1
+let tin_high = -1
+let tin_high = (t_trip - t_tin_rise) * 1e9
+echo "vtc_low_logic_tin $&tin_high"
 .endc
 
 .end

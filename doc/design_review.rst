@@ -156,7 +156,8 @@ timing of a whole-channel slice, and one reader who had no part in the design.
        the slope at ff is about 119 codes for 0.1 V, and 3 codes are ramp memory. The P3 count
        removes the pulse's effect.
      - the control's test pulses P0 after every freeze in phases 0, 1, 5 and 6; ``make
-       capture-run`` at ss with VDDD 1.08 V below VDD
+       capture-run`` at ss with VDDD 1.08 V below VDD; vtc.logic_shift_pct (row logic_supply,
+       0.1 %FS), which compares TIN's high time at 0.1 V with the phases at 1.08 V (runs below)
    * - C3
      - The sink clamp carried 0.68 uA near the trip at ff and 105 C in precise mode, and the ramp
        slope fell by 5.2% near its end.
@@ -164,8 +165,8 @@ timing of a whole-channel slice, and one reader who had no part in the design.
      - DCG closes only while TIN is high, so the sink returns to the dummy at the trip and no clamp
        is needed. The bias was reworked against the droop (design failures).
      - vtc.sink_change_pct and precise_sink_change_pct (rows sink_hold_fast and
-       sink_hold_precise, 1% each), vtc.memory_pct. The fast row is missed at ss and ff and
-       stands in ``signoff/pending``.
+       sink_hold_precise, 1% each), vtc.memory_pct. Both rows hold at tt and ss and are missed
+       at ff, worst at 1.08 V, where they stand in ``signoff/pending`` (runs below).
    * - C4
      - Noise and power were taken at mid-scale, not at the 0.1 V ramp, which is 1.38 times longer.
        The precise noise at ff was then 0.803 mV.
@@ -279,4 +280,39 @@ Capture timing (R1)
     bridges do not have, but the pair near the carry into bit 5 is about one ring period
     (10 codes) further off than the pair near bit 4. The cause is not found yet, and the case
     stays open as ``capture_timing`` in ``signoff/pending``.
+
+Capture timing with the ring-rate dividers (C1, D4)
+    ``make capture-run`` on the circuit with the dividers, synthesised control, conversions 6 to
+    13 after RST_N, eight inputs from 0.1 to 0.9 V, at tt, at ss and -20 C with VDD 1.32 V and
+    VDDD 1.08 V, and at ff and -20 C (97 minutes of wall time for the three corners at once).
+    The decode then counted P0 rises from START to TIN's fall through VDD/2. Six of the 20 words
+    without OVR read one ring period (10 codes) low against that decode, in phases 1, 2 and 4,
+    and none read high: the lost codes of the first cut were gone.
+
+    The script now also prints, for each word, the P0 and P3 rises and the R0 and R3 edges up
+    to the capture. The tt run of 2026-12-22 at 14:30 (34 minutes of wall time) showed the cause
+    at 0.7 V: 20 P0 rises up to TIN's fall, 21 up to the capture, and 21 R0 edges. The ring stops
+    a few tens of ps after TIN crosses VDD/2, so an edge already under way completes after the
+    crossing, and the frozen phase (4) already includes it. The control counted what the ring did;
+    the decode mixed two instants. The decode now counts P0 rises up to the instant at which it
+    reads the frozen phase, and prints the rises up to TIN's fall beside them. Decoded again, the
+    tt run reads 0 misses in 7 words without OVR (the 0.1 V word is OVR, as the bias is not
+    settled six conversions after RST_N). CAPTURE_SSFF
+
+Logic supply below the analog supply (C2)
+    ``signoff sim signoff/spotvolt.toml vtc`` at tt, ss and ff (2026-12-22, 14:53 and 15:05,
+    extracted VTC core, bias and detector). With the 0.1 V ramp timed from the ideal DCG source
+    crossing half the logic supply, the shift with the phases at 1.08 V read 0.110 to 0.130 %FS
+    at tt and 0.154 to 0.188 %FS at ff. Timed as the ring counts it, from TIN rise to TIN fall,
+    it reads at most 0.040 %FS at tt, 0 at ss (where VDDD is already 1.08 V) and 0.011 %FS at
+    ff. The row compares TIN's high time, and the testbench prints the DCG-timed shift beside
+    it as logic_shift_dcg_pct.
+
+Cost of a whole-channel slice (D3)
+    ``make speed-run`` converts five inputs in fast mode from conversion 12 at tt, with the
+    d_cosim control, once on revision 15e38b3 with gear and a 50 ps largest step, and once on the
+    working tree with the trapezoidal rule, a 200 ps largest step and the merged bias units,
+    both at once under the same load. The CPU time per simulated ns fell from 0.591 to 0.345 s,
+    42% less, short of the half asked; the codes of the two differ by up to 2 codes against the
+    1 code asked. Both stand in ``speed`` in ``signoff/pending``.
 

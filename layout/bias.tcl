@@ -117,6 +117,13 @@ proc make_device {type w l fingers gate_side} {
     } else {
         set contacts {topc 1 botc 0}
     }
+
+    # Move the poly contact of a device under 0.16 um out by 60 nm. The
+    # generator leaves it 0.145 um from the dogbone contacts on metal1, and
+    # 40 nm still gave 0.175 um against the 0.18 um of M1.b.
+    if {$w < 0.16} {
+        lappend contacts gate_to_polycont 0.28
+    }
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $fingers \
         guard 0 {*}$contacts conn_gates 1 viasrc 0 viadrn 0 viagate 0]
     load $cell
@@ -427,6 +434,7 @@ proc channel_element {channel net direction} {
 
 # Route every terminal on a metal2 lane to its track or rail
 set track_xs {}
+set landings {}
 foreach terminal $terminals {
     lassign $terminal net x y direction
     set target {}
@@ -455,6 +463,26 @@ foreach terminal $terminals {
     }
     claim_lane $net $x $lane_y1 $lane_y2
     paint_box metal2 [expr {$x - 0.1}] $lane_y1 [expr {$x + 0.1}] $lane_y2
+
+    # Share the via of a lane of the same net that lands closer than a
+    # via pitch, and bridge the two lanes on metal2 to avoid a notch
+    set shared {}
+    set landed {}
+    if {[dict exists $landings [list $net $track_y]]} {
+        set landed [dict get $landings [list $net $track_y]]
+    }
+    foreach other $landed {
+        if {abs($other - $x) < 0.45} {
+            set shared $other
+            break
+        }
+    }
+    if {$shared ne {}} {
+        paint_box metal2 [expr {min($x, $shared) - 0.1}] [expr {$track_y - 0.15}] \
+            [expr {max($x, $shared) + 0.1}] [expr {$track_y + 0.15}]
+        continue
+    }
+    dict lappend landings [list $net $track_y] $x
     if {$rail} {
         paint_box via1 [expr {$x - 0.1}] [expr {$track_y - 0.1}] [expr {$x + 0.1}] [expr {$track_y + 0.1}]
     } else {

@@ -19,6 +19,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< </dev/null
 
+# Make the bias resistors from the kit's PCells before Magic reads them
+build/layout/bias_resistors.gds: layout/bias_resistors.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $<
+
+build/layout/bias.gds: build/layout/bias_resistors.gds
+
 # Draw, extract, check and match one nfet in an isolated p-well
 pwell-proof:
 	@mkdir -p build/layout

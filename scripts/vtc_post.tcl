@@ -34,7 +34,15 @@ if {[catch {
         error "[llength $low_logic] vtc_low_logic lines in $log, not 1"
     }
     set first [lindex $ys [lsearch -real $xs 0.1]]
-    set logic_shift_pct [expr {100.0 * abs([lindex $low_logic 0 0] - $first) / abs($slope * 0.8)}]
+    set logic_shift_dcg_pct [expr {100.0 * abs([lindex $low_logic 0 0] - $first) / abs($slope * 0.8)}]
+
+    # The same two conversions timed as the ring counts them, from TIN rise to TIN fall
+    set first_tin [measure::tagged [measure::slurp $log] vtc_first_tin 1]
+    set low_tin [measure::tagged [measure::slurp $log] vtc_low_logic_tin 1]
+    if {[llength $first_tin] != 1 || [llength $low_tin] != 1} {
+        error "[llength $first_tin] vtc_first_tin and [llength $low_tin] vtc_low_logic_tin lines in $log, not 1 each"
+    }
+    set logic_shift_pct [expr {100.0 * abs([lindex $low_tin 0 0] - [lindex $first_tin 0 0]) / abs($slope * 0.8)}]
 
     # Sink current from the start of the 0.1 V ramp to the trip, in each mode
     foreach mode {fast precise} {
@@ -57,3 +65,4 @@ puts [format "precise_sink_change_pct = %.4f" $change_precise]
 puts [format "detector_input_ua = %.4f" $detector_fast]
 puts [format "precise_detector_input_ua = %.4f" $detector_precise]
 puts [format "logic_shift_pct = %.4f" $logic_shift_pct]
+puts [format "logic_shift_dcg_pct = %.4f" $logic_shift_dcg_pct]

@@ -172,11 +172,17 @@ regexp -line {^detector_input_ua = (\S+)$} $printed -> detector_fast
 near "vtc post fast detector current" $detector_fast 0.15 1e-4
 regexp -line {^precise_detector_input_ua = (\S+)$} $printed -> detector_precise
 near "vtc post precise detector current" $detector_precise -0.03 1e-4
+# TIN high time 0.02 ns longer at the low logic supply (0.2 %FS), DCG-timed ramp 0.01 ns (0.1 %FS)
 regexp -line {^logic_shift_pct = (\S+)$} $printed -> shift
-near "vtc post logic shift, longer ramp" $shift 0.1 1e-4
+near "vtc post logic shift on TIN, longer" $shift 0.2 5e-4
+regexp -line {^logic_shift_dcg_pct = (\S+)$} $printed -> shift
+near "vtc post logic shift on DCG, longer ramp" $shift 0.1 1e-4
 set below [exec tclsh $script [file join $here cases vtc_run_low_logic_below.log]]
 regexp -line {^logic_shift_pct = (\S+)$} $below -> shift
-near "vtc post logic shift, shorter ramp" $shift 0.1 1e-4
+near "vtc post logic shift on TIN, shorter" $shift 0.2 5e-4
+regexp -line {^logic_shift_dcg_pct = (\S+)$} $below -> shift
+near "vtc post logic shift on DCG, shorter ramp" $shift 0.1 1e-4
+fails "vtc post without the low logic TIN line" {exec tclsh $script [file join $here cases vtc_run_no_low_logic_tin.log]}
 fails "vtc post without the low logic line" {exec tclsh $script [file join $here cases vtc_run_no_low_logic.log]}
 fails "vtc post without the precise sink line" {exec tclsh $script [file join $here cases vtc_run_no_precise_sink.log]}
 fails "vtc post with a garbled sink line" {exec tclsh $script [file join $here cases vtc_run_garbled_sink.log]}

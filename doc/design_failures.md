@@ -100,3 +100,28 @@ filter resistor's thermal noise first, then the reference device's flicker noise
 own flicker noise. The filter's 1 pF MIM capacitor became four MOS capacitors of about 1 pF each
 under a 12 um resistor, and the reference and mirror devices grew to 3 um by 4 um. The precise
 noise is 0.614 mV at ff.
+
+## The logic-supply row timed the bench's own edge
+
+The row on the logic supply read 0.129 %FS at tt and 0.188 %FS at ff, because the vtc testbench
+timed each ramp from its ideal DCG source crossing half the logic supply. A 100 ps edge to 1.08 V
+crosses the VDD-side buffer's threshold about 16 ps later than an edge to 1.32 V, so the ramp
+looked longer. START passes through the same kind of buffer, and the ring counts TIN's high time,
+which moved by 1 ps (0.011 %FS at ff, vtc run at 14:40). The row now compares TIN's high time,
+and the testbench still prints the DCG-timed shift as logic_shift_dcg_pct.
+
+## The bias layout lost its resistors on a fresh clone
+
+The bias script reads build/layout/bias_resistors.gds, which the kit's PCell script makes, but
+no make rule made it before Magic ran, so a fresh clone drew the bias without its two rppd
+resistors and LVS failed. `make layout` now makes the resistors first. The 0.15 um wide timer
+nfet also kept its poly contact 0.175 um from its drain contact on metal1, against the 0.18 um of
+M1.b; the script moves that contact out by 60 nm for devices under 0.16 um.
+
+## The detector's wiring pushed its delay past 1 ns
+
+On the first drawing the trip delay at ss was 1.023 ns on the extracted layout against 0.873 ns on
+the schematic. About 2 fF of wiring on each of trip and trip_b loaded the trip inverter, which the
+slow ramp drives with little overdrive. The trip inverter grew from 3 um to a 4 um nfet and a 6 um
+pfet (0.3 um long), and the second stage was mirrored so that trip_b leaves away from trip. The
+delay at ss is 0.924 ns extracted, with the trip 11 mV higher and 145 mV of headroom.

@@ -1,29 +1,33 @@
 # Layout
 
 The drawn blocks of spotvolt are written as Magic Tcl scripts that place the PDK's own device
-generators and route by hand. Only the detector is drawn so far. Its layout is a row of pmos
-devices over a row of nmos devices, with a metal3 routing channel between the gate contacts of
-both rows.
+generators and route by hand. The VTC core, the bias and the detector are drawn. The detector's
+layout is a row of pmos devices over a row of nmos devices, with a metal3 routing channel between
+the gate contacts of both rows.
 
 ![Detector layout](img/detector_layout.png)
 
 ## Building
 
 You build every drawn block with `make layout`, which runs each script in Magic with the kit's
-startup file and writes build/layout/CELL.gds. GDS files are build products and are not
+startup file and writes build/layout/CELL.gds. The bias script first needs its two rppd
+resistors, which layout/bias_resistors.py makes with the kit's PCells into
+build/layout/bias_resistors.gds; `make layout` runs it first. GDS files are build products and are not
 committed. You sign the detector off on its own with `signoff run signoff/detector.toml`, which
 runs the KLayout DRC, the Magic and netgen LVS, the extraction and the delay bench at the three
 corners. `make signoff` builds the layouts first.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make layout` | draws the detector into build/layout/detector.gds | 1.2 s |
+| `make layout` | draws the VTC core, the bias and the detector into build/layout/ | 4 s |
 | `signoff extract signoff/detector.toml detector` | extracts the layout and matches it against the schematic | 2 s |
 | `signoff run signoff/detector.toml` | DRC, LVS, extraction and the delay row at tt, ss and ff | 12 s |
 | `make pwell-proof` | the isolated p-well proof below | 25 s |
-| `klayout -zz -r layout/detector_image.py` | renders the image above | 4.5 s |
+| `klayout -zz -rd cell=detector -r layout/block_image.py` | renders the image above | 4.5 s |
 | `signoff run signoff/vtc_core.toml` | DRC, LVS, extraction and the DCG drop row of the VTC core at tt, ss and ff | 14 s |
-| `klayout -zz -r layout/vtc_core_image.py` | renders the VTC core image | 4.2 s |
+| `klayout -zz -rd cell=vtc_core -r layout/block_image.py` | renders the VTC core image | 4.2 s |
+| `signoff run signoff/bias.toml` | DRC, LVS, extraction and the flatness row of the bias at tt, ss and ff | 6 s |
+| `klayout -zz -rd cell=bias -r layout/block_image.py` | renders the bias image | 4 s |
 
 ## Detector
 
@@ -65,20 +69,27 @@ row holds the delay to 1 ns at every corner.
 
 | Corner | trip_v (V) | delay_ns, schematic | delay_ns, extracted |
 |---|---|---|---|
-| tt, 1.2 V, 27 C | 0.493 | 0.533 | 0.622 |
-| ss, 1.08 V, -20 C | 0.474 | 0.873 | 1.023 |
-| ff, 1.32 V, 105 C | 0.515 | 0.387 | 0.449 |
+| tt, 1.2 V, 27 C | 0.515 | 0.495 | 0.567 |
+| ss, 1.08 V, -20 C | 0.485 | 0.809 | 0.924 |
+| ff, 1.32 V, 105 C | 0.551 | 0.359 | 0.409 |
+
+The extracted figures are from `signoff run signoff/detector.toml` on 2026-12-22 at 15:05, and the
+schematic figures from `signoff sim signoff/detector.toml detector --schematic` at each corner.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | zero errors |
-| LVS, Magic and netgen | match |
-| Area | 300.9 um2 (28.6 um by 10.8 um) |
-| Extracted wiring | 35.7 fF |
+| LVS, Magic and netgen | 34 devices and 6 ports match |
+| Area | 315.2 um2 (28.6 um by 11.3 um) |
+| Extracted wiring | 36.3 fF |
 
-The delay row is not met at ss by 23 ps. The extracted wiring adds about 150 ps there, mostly on
-trip, which the weak pfet of the trip inverter charges, and on trip_b and qb. You will need to
-shorten the channel runs of these nets or give the trip path more drive to close the row.
+The row is met at every corner, with 76 ps to spare at ss. The first drawing read 1.023 ns at ss,
+because about 2 fF of wiring on each of trip and trip_b loaded the trip inverter (design failures).
+The trip inverter is now a 4 um nfet and a 6 um pfet, both 0.3 um long in two fingers, and the
+second stage is mirrored so that trip_b leaves away from trip. The wider inverter raises the trip
+voltage by about 11 mV at ss, and the trip headroom at ss is 145 mV against the 100 mV of its row.
+It also raises the detector's input capacitance on x from 15.4 to 22.4 fF at ss for x above 0.7 V,
+and near the trip its small-signal input capacitance peaks at about 156 fF instead of about 90 fF.
 
 ## Isolated p-well
 
@@ -160,3 +171,48 @@ inside the row at ss. The share at tt puts about 81 fF on X beyond the eight uni
 extracted layout against 40 fF on the schematic, within the 100 fF budget. Of the 43.8 fF of
 wiring on X, 15.2 fF goes to VDD and 9.0 fF to C2B. The array sets the area, and the devices fill
 less than half of the space under it.
+
+## Bias
+
+![Bias layout](img/bias_layout.png)
+
+The bias is a first cut that matches its schematic and passes the kit's DRC. From the bottom up
+it holds the 29 um rppd resistor that lifts the cascode gate line, the MOS capacitors of that line and
+of the timer, the gate filter's four MOS capacitors beside its 12 um rppd resistor, the mirror row,
+the cascode row, the enable and mode logic (nfets, then pfets) and the bypass switch of the filter.
+Routing channels of metal2 lanes over metal1 tracks run between the rows, and spines on the left
+carry the nets between channels. The mirror row places its units in the pattern D B B A B R B A B B
+D about the reference unit R, where A is a unit steered to ISINK in both modes, B a unit steered
+in fast mode only and D a dummy tied off to VSS; the cascode row repeats the pattern above it. The
+device sizes and their as, ad, ps and pd are those of the schematic.
+
+The bias testbench sinks the bias current through ISINK from 0.45 V to VDD - 0.05 V in each mode
+and prints the largest change in % of the current at VDD - 0.05 V, which its row holds to 1.5%.
+The figures are from `signoff run signoff/bias.toml` at 14:53 on 2026-12-22, on the extracted
+layout.
+
+| Corner | fast flat_pct | precise flat_pct |
+|---|---|---|
+| tt, 1.2 V, 27 C | 0.713 | 0.692 |
+| ss, 1.08 V, -20 C | 0.627 | 0.577 |
+| ff, 1.32 V, 105 C | 0.981 | 0.959 |
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck of the PDK | zero errors |
+| LVS, Magic and netgen | match |
+| Area | 6075.8 um2 (75.6 um by 80.9 um) |
+| Extracted wiring | 472.3 fF |
+
+The area is twenty times the 300 um2 of the plan, because the MOS capacitors of the reference, the
+timer and the gate filter (about 6.7 pF in all) and the 3 um by 4 um mirror units that the noise
+row needed were drawn as they are, with routing channels between rows. Nothing was placed under
+another block.
+
+## Planted layout fault
+
+tests/faults/vtc_core_via_missing.patch, a deliberate test bug, leaves out the via1 that joins the
+dummy's drain strap to the metal2 pad beside the n-well ring of the VTC core. signoff/vtc_core.toml
+lists it as a fault whose LVS must fail, and `signoff run signoff/vtc_core.toml` at 14:39 on
+2026-12-22 reported the fault caught: the layout then has 16 nets against 15, with the dummy's
+drain alone.
