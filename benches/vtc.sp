@@ -80,7 +80,7 @@ set trip = "$&trip_v"
 
 * Run the 34 conversions and the memory sequence
 echo "vtc: converting 33 inputs, 0 V and the memory sequence"
-save v(dcg) v(start) v(tin) v(x) v(xcore.dcg_on) i(vsink) i(vdetector)
+save v(dcg) v(start) v(tin) v(x) v(xcore.dcg_on) v(xdetector.trip_b) i(vsink) i(vdetector)
 tran 0.2n 3610n
 
 * Report each ramp, and stop on a missed trip
@@ -109,11 +109,19 @@ while n < 42
     echo "vtc_first_tin $&tin_high"
   end
 
-  * Sink current at the start of the 0.1 V ramp and at the trip
+  * Sink current at the start of the 0.1 V ramp and at the trip, when the
+  * output of the channel's own detector's second stage crosses half the
+  * supply, which always comes before TIN falls and DCG opens (the lone
+  * detector's trip voltage differs from this one's under mismatch)
   if n = 0
     unlet t_closed t_crossed
     meas tran t_closed when v(xcore.dcg_on)=$&half_supply rise=$&k
-    meas tran t_crossed when v(x)=$trip fall=1 from=$&t_closed
+    let t_crossed = -1
+    meas tran t_crossed when v(xdetector.trip_b)=$&half_supply fall=1 from=$&t_closed
+    if t_crossed le t_closed or t_crossed ge t_trip
+      echo "vtc: the detector's second stage does not switch within the 0.1 V ramp"
+      quit 1
+    end
     let t_early = t_closed + 0.1 * (t_crossed - t_closed)
     meas tran sink_early find i(vsink) at=$&t_early
     meas tran sink_trip find i(vsink) at=$&t_crossed
@@ -167,7 +175,12 @@ if ramp < 0 or ramp > 100
 end
 echo "precise_ramp_max_ns = $&ramp"
 meas tran t_closed when v(xcore.dcg_on)=$&half_supply rise=2
-meas tran t_crossed when v(x)=$trip fall=1 from=$&t_closed
+let t_crossed = -1
+meas tran t_crossed when v(xdetector.trip_b)=$&half_supply fall=1 from=$&t_closed
+if t_crossed le t_closed or t_crossed ge t_trip
+  echo "vtc: the detector's second stage does not switch within the precise ramp"
+  quit 1
+end
 let t_early = t_closed + 0.1 * (t_crossed - t_closed)
 meas tran sink_early find i(vsink) at=$&t_early
 meas tran sink_trip find i(vsink) at=$&t_crossed

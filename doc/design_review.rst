@@ -297,7 +297,11 @@ Capture timing with the ring-rate dividers (C1, D4)
     the decode mixed two instants. The decode now counts P0 rises up to the instant at which it
     reads the frozen phase, and prints the rises up to TIN's fall beside them. Decoded again, the
     tt run reads 0 misses in 7 words without OVR (the 0.1 V word is OVR, as the bias is not
-    settled six conversions after RST_N). CAPTURE_SSFF
+    settled six conversions after RST_N). The ff_cold run (15:11, 51 minutes) reads 0 misses in 7
+    words without OVR, four of which had a P0 edge after TIN's crossing. The ss_cold_high run of
+    15:11 stopped at 422.6 ns with 'Timestep too small' on CLK; it was started again at 15:38 with
+    reltol=1e-4 and had not finished when this was written, so capture_timing stays in
+    ``signoff/pending``.
 
 Logic supply below the analog supply (C2)
     ``signoff sim signoff/spotvolt.toml vtc`` at tt, ss and ff (2026-12-22, 14:53 and 15:05,

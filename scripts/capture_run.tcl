@@ -2,11 +2,13 @@
 
 source [file join [file dirname [info script]] channel.tcl]
 
-# Corners: name, process, VDD, VDDD, temperature
+# Corners: name, process, VDD, VDDD, temperature, extra simulator options.
+# At ss the run stopped once with 'Timestep too small' on CLK at the default
+# tolerance, so that corner integrates with reltol=1e-4, as the vtc bench does.
 set corners {
-    {tt tt 1.2 1.2 27}
-    {ss_cold_high ss 1.32 1.08 -20}
-    {ff_cold ff 1.32 1.32 -20}
+    {tt tt 1.2 1.2 27 {}}
+    {ss_cold_high ss 1.32 1.08 -20 {reltol=1e-4}}
+    {ff_cold ff 1.32 1.32 -20 {}}
 }
 # -decode reads the waveforms of the last run again instead of simulating
 set decode_only [expr {"-decode" in $argv}]
@@ -27,7 +29,7 @@ set nodes {start tin p0 p1 p2 p3 p4 r0 r3}
 set top [file join $channel::root build capture]
 set jobs {}
 foreach corner $corners {
-    lassign $corner name process supply logic temperature
+    lassign $corner name process supply logic temperature extra
     set folder [file join $top $name]
     file mkdir $folder
     channel::header [file join $folder header.spice] $process $supply $temperature gear $logic
@@ -38,7 +40,15 @@ foreach corner $corners {
         control gates stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples \
         saves [join $saves] probes $probes]
-    dict set jobs $name [list $folder [channel::deck "spotvolt capture timing, $name" $options] $supply $logic]
+    set text [channel::deck "spotvolt capture timing, $name" $options]
+    if {$extra ne ""} {
+        set marked [string map [list "\n.option method=gear\n" "\n.option method=gear $extra\n"] $text]
+        if {$marked eq $text} {
+            error "capture_run: no '.option method=gear' line in the $name deck for $extra"
+        }
+        set text $marked
+    }
+    dict set jobs $name [list $folder $text $supply $logic]
 }
 
 # Run every corner at once

@@ -38,7 +38,50 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/spotvolt.toml BENCH --corner C` runs made on
+2026-12-22 between 14:30 and 16:55 on this circuit (transfer, startup and power at 14:30 with the
+first drawing of the detector, whose trip path was widened later that day; vtc at 16:44; noise at
+15:12), each bench at one corner, and from the sign-off runs of the drawn blocks. Transfer, vtc and noise simulate the extracted VTC core, bias
+and detector (capacitance only) with the schematics of input_switch and tdc_ring; ring simulates
+the tdc_ring schematic; startup and transfer use the d_cosim control, and power the synthesised
+control on the kit's transistor-level cells. Each figure is the worst over the corners and supply
+ends that the row names and that were run. The noise figures are estimates from .noise, because
+ngspice has no periodic noise analysis. Transfer and startup were run at tt alone outside CI: their
+ss, ff and mismatch runs are made by `signoff run` in CI, whose log prints every row.
+
+| row | limit | figure | where | from | status |
+|---|---|---|---|---|---|
+| function_typical: fast span | at least 128 codes | 195 | tt | extracted core | met at tt, first detector drawing |
+| function: fast span | at least 100 codes | 195 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| monotonic_fast: least fast step | at least 1 code | 6 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| monotonic_precise: least precise step | at least 1 code | 24 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | | tt | extracted core | in CI only |
+| model_match | at most 0.5 %FS | no model yet | | | pending |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.172 | ff, 1.08 V | extracted core | met |
+| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.32 | ss, 1.32 V | extracted core | met |
+| trip_headroom: vtc.headroom_mv | at least 100 mV | 145.6 | ss | extracted core | met |
+| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.596 | ff | extracted core | met |
+| ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
+| first_code_enable: startup.enable_us | at most 2 us | 1.56 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| power_fast: power.total_mw | at most 0.75 mW | 0.671 | tt, 0.1 V | extracted core, synthesised control | met, first detector drawing |
+| sndr_precise, sndr_fast, and their stretch rows | at least 48 and 40 dB | no model yet | | | pending |
+| offset, gain error and supply sensitivity | reported | no model yet | | | pending |
+| logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
+| flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
+| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 315 um2 | | drawn layout | reported |
+| ramp_memory (project row) | at most 1 %FS | 0.050 | tt, 1.32 V | extracted core | met |
+| sink_hold_fast (project row) | at most 1 % | 4.41 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
+| sink_hold_precise (project row) | at most 1 % | 1.40 | ff, 1.08 V | extracted core | missed at ff, pending |
+| logic_supply (project row) | at most 0.1 %FS | 0.040 | tt, 1.2 V | extracted core | met |
+| ring_dividers (project row) | 0 edges | 0 | every corner, -20 and 105 C | schematic | met |
+| bias_flat (bias) | at most 1.5 % | 0.981 | ff | extracted bias | met, SIGNOFF PASS |
+| detector_delay (detector) | at most 1 ns | 0.924 | ss | extracted detector | met, SIGNOFF PASS |
+| dcg_drop (vtc_core) | at most 50 mV | 49.18 | ss | extracted core | met, SIGNOFF PASS |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The three drawn blocks end
+SIGNOFF PASS on their own configurations. The channel's configuration ends SIGNOFF OPEN at best,
+because the rows and parts in `signoff/pending` stand open.
 
 ## Limits of this cut
 

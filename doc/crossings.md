@@ -10,11 +10,12 @@ Two make targets do this with `signoff sim`, and CI runs neither of them.
 
 | Command | What it runs | CPU time | Wall time |
 |---|---|---|---|
-| `make crossings` | vtc, ring and noise once at each of the five crossings below | 26.7 min | 13.4 min |
-| `make mismatch` | vtc and ring on 8 mismatch samples at tt | 38.6 min | 19.5 min |
+| `make crossings` | vtc, ring and noise once at each of the five crossings below | about 20 min | 11 min |
+| `make mismatch` | vtc and ring on 8 mismatch samples at tt | about 20 min | 11 min |
 
 Both targets build the netlists and layouts first. Two ngspice runs go at once, and you can
-change that with `CROSSING_JOBS=N`. The times above were taken on a loaded 8-core machine.
+change that with `CROSSING_JOBS=N`. The times above were taken on 2026-12-22 with both targets
+and three single-corner vtc runs sharing the 8 cores.
 
 The configurations are tests/crossings/crossings.toml and tests/crossings/mismatch.toml. They
 include tests/crossings/channel.toml, which holds the same library, drawn cells, options and
@@ -43,52 +44,49 @@ The HBT corner follows the passives, but the channel contains no HBT.
 
 ## Netlists
 
-The vtc and noise testbenches simulate the extracted layout of vtc_core and detector
-(capacitance only, from Magic) with the schematics of input_switch and bias. The ring testbench
-simulates the tdc_ring schematic with the PDK's standard cells. signoff labels every row
-"measured on the schematic", because part of each netlist is a schematic.
+The vtc and noise testbenches simulate the extracted layouts of vtc_core, bias and detector
+(capacitance only, from Magic) with the schematic of input_switch. The ring testbench simulates
+the tdc_ring schematic with the PDK's standard cells. signoff labels every row "measured on the
+schematic", because part of each netlist is a schematic.
 
 ## Results
 
-The figures come from one run of each target on commit 15e38b3, with uncommitted changes in
-the working tree (among them the vtc and ring testbenches, the vtc post script, the bias
-schematic, the vtc_core layout script and signoff/spotvolt.toml).
+The figures come from one run of `make crossings` and one of `make mismatch`, both started at
+16:44 on 2026-12-22, after the vtc testbench took the sink's trip instant from the channel's own
+detector (design failures). The circuit is the one committed with this file.
 
 | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | ff_low_logic |
 |---|---|---|---|---|---|
-| vtc.headroom_mv | 308.5 | 207.7 | 242.6 | (274.0) | 359.7 |
-| vtc.ramp_max_ns | 21.745 | 16.055 | 16.936 | (20.712) | 19.420 |
-| vtc.ramp_zero_ns | 23.113 | 17.178 | 18.060 | (22.082) | 20.535 |
-| vtc.precise_ramp_max_ns | 83.298 | 60.247 | 63.280 | (79.513) | 74.544 |
-| vtc.inl_pct | 0.1099 | 0.0695 | 0.1148 | none | 0.0565 |
-| vtc.memory_pct | 0.0091 | 0.0000 | 0.0000 | none | 0.0110 |
-| vtc.sink_change_pct | 0.7139 | 6.2044 | 0.5105 | none | 2.1157 |
-| vtc.precise_sink_change_pct | 0.6856 | 1.9995 | 0.7792 | none | 1.0093 |
-| vtc.detector_input_ua | -2.5764 | -2.2290 | -2.5047 | none | -2.4481 |
-| vtc.precise_detector_input_ua | -0.6802 | -0.6127 | -0.7919 | none | -0.6964 |
-| vtc.logic_shift_pct | 0.2178 | 0.0000 | 0.1438 | none | 0.0000 |
-| ring.step_ps | 50.51 | 53.46 | 63.60 | 43.62 | 38.91 |
-| ring.rise_ps | 49.92 | 50.92 | 62.86 | 42.33 | 37.19 |
-| ring.fall_ps | 51.13 | 56.01 | 64.33 | 44.90 | 40.58 |
-| ring.hold_mv | 660.0 | 540.0 | 600.0 | 600.0 | 660.0 |
-| ring.divider_errors | 0 | 0 | 0 | 0 | 0 |
-| noise.input_mv | 0.5034 | 0.5494 | 0.5213 | 0.5070 | 0.5985 |
-| noise.fast_input_mv | 0.5076 | 0.5522 | 0.5246 | 0.5119 | 0.5979 |
-| noise.sink_mv | 0.4271 | 0.3916 | 0.4145 | 0.4058 | 0.4558 |
-| noise.fast_sink_mv | 0.4321 | 0.3955 | 0.4187 | 0.4119 | 0.4550 |
-| noise.detector_mv | 0.2524 | 0.3672 | 0.2987 | 0.2894 | 0.3699 |
-| noise.fast_detector_mv | 0.2524 | 0.3672 | 0.2987 | 0.2894 | 0.3699 |
-| noise.ktc_mv | 0.0852 | 0.1170 | 0.1037 | 0.0929 | 0.1170 |
-| noise.fast_ktc_mv | 0.0852 | 0.1170 | 0.1037 | 0.0929 | 0.1170 |
-| noise.worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| noise.detector_mv | 0.2485 | 0.363 | 0.2925 | 0.2862 | 0.3677 |
+| noise.fast_detector_mv | 0.2485 | 0.363 | 0.2925 | 0.2862 | 0.3677 |
+| noise.fast_input_mv | 0.511 | 0.5506 | 0.5225 | 0.511 | 0.597 |
+| noise.fast_ktc_mv | 0.0869 | 0.1197 | 0.1059 | 0.0947 | 0.1197 |
+| noise.fast_sink_mv | 0.4379 | 0.3964 | 0.4198 | 0.4126 | 0.4548 |
 | noise.fast_worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| noise.input_mv | 0.5044 | 0.5485 | 0.5202 | 0.5061 | 0.5961 |
+| noise.ktc_mv | 0.0869 | 0.1197 | 0.1059 | 0.0947 | 0.1197 |
+| noise.sink_mv | 0.4303 | 0.3934 | 0.4169 | 0.4066 | 0.4537 |
+| noise.worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| ring.divider_errors | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| ring.fall_ps | 51.1337 | 56.0095 | 64.3343 | 44.9003 | 40.5755 |
+| ring.hold_mv | 660.0 | 539.988 | 599.998 | 599.999 | 659.988 |
+| ring.rise_ps | 49.9221 | 50.9216 | 62.8552 | 42.334 | 37.1907 |
+| ring.step_ps | 50.5142 | 53.4568 | 63.5976 | 43.6242 | 38.9122 |
+| vtc.detector_input_ua | -3.7837 | -3.6966 | -4.1285 | -3.5907 | -3.8676 |
+| vtc.headroom_mv | 288.989 | 180.896 | 224.703 | 248.273 | 323.056 |
+| vtc.inl_pct | 0.139 | 0.1623 | 0.1422 | 0.0667 | 0.0459 |
+| vtc.logic_shift_pct | 0.0091 | 0.0 | 0.0 | 0.0091 | 0.0 |
+| vtc.memory_pct | 0.0091 | 0.0 | 0.0221 | 0.0181 | 0.0221 |
+| vtc.precise_detector_input_ua | -1.0419 | -1.0613 | -1.1184 | -1.0204 | -1.1129 |
+| vtc.precise_ramp_max_ns | 82.047 | 58.789 | 62.428 | 77.781 | 72.631 |
+| vtc.precise_sink_change_pct | 0.7763 | 1.4033 | 0.7884 | 0.7538 | 0.8992 |
+| vtc.ramp_max_ns | 21.295 | 15.52 | 16.579 | 20.153 | 18.801 |
+| vtc.ramp_zero_ns | 22.659 | 16.644 | 17.701 | 21.519 | 19.913 |
+| vtc.sink_change_pct | 0.5069 | 4.4 | 0.2045 | 1.0349 | 1.6443 |
 
-The noise figures are estimates from .noise. At ff_slow_passives the vtc run stopped in its
-third transient, the conversion with the control's phases at 1.08 V. ngspice reported "Timestep
-too small" at 1.5455 us with trouble at node iref, so signoff voided the run and judged no vtc
-figure there. The values in parentheses were printed by the deck before it stopped and are not
-judged. At ff_hot_low and ff_low_logic, VDDD is already 1.08 V, so the conversion with the
-phases at 1.08 V repeats the first one and vtc.logic_shift_pct reads 0.
+The noise figures are estimates from .noise. Every run finished. At ff_hot_low and
+ff_low_logic, VDDD is already 1.08 V, so the conversion with the phases at 1.08 V repeats the
+first one and vtc.logic_shift_pct reads 0.
 
 ## Mismatch at tt
 
@@ -97,45 +95,44 @@ The standard deviation is taken over the samples with n - 1.
 
 | Figure | Least | Greatest | Standard deviation |
 |---|---|---|---|
-| vtc.inl_pct | 0.0666 | 0.1014 | 0.0124 |
-| vtc.ramp_max_ns | 18.532 | 19.037 | 0.188 |
-| vtc.headroom_mv | 254.85 | 264.75 | 3.39 |
-| vtc.memory_pct | 0.0000 | 0.0099 | 0.0046 |
-| vtc.sink_change_pct | 0.8920 | 0.9662 | 0.0227 |
-| vtc.precise_sink_change_pct | 0.7336 | 0.7583 | 0.0097 |
-| vtc.logic_shift_pct | 0.1004 | 0.1577 | 0.0195 |
-| ring.step_ps | 51.70 | 53.22 | 0.559 |
-| ring.divider_errors | 0 | 0 | 0 |
+| vtc.inl_pct | 0.086 | 0.1329 | 0.0147 |
+| vtc.ramp_max_ns | 18 | 18.53 | 0.1799 |
+| vtc.headroom_mv | 235.7 | 240.5 | 1.512 |
+| vtc.memory_pct | 0 | 0.0101 | 0.005186 |
+| vtc.sink_change_pct | 0.5586 | 0.6109 | 0.01714 |
+| vtc.precise_sink_change_pct | 0.7536 | 0.7698 | 0.006076 |
+| vtc.logic_shift_pct | 0 | 0.0297 | 0.009821 |
+| ring.step_ps | 51.7 | 53.22 | 0.5593 |
+| ring.divider_errors | 0 | 0 | not measured |
 
 Every sample gave 0 divider errors. signoff reports no standard deviation for a figure that is
-equal in every sample, so its row reads "not measured".
+equal in every sample, so its row reads "not measured". An earlier run of this target, with the
+sink's trip instant taken from a second, lone detector, read a 65.8% precise sink change in
+sample 2, because that detector tripped a few mV away from the channel's own; it was a fault of
+the testbench, which is mended.
 
 ## Rows missed
 
 No row of the specification is missed at a crossing or in a sample. Linearity, the fast ramp at
 either supply, the precise noise and the ring step all hold. The trip headroom is bound only at
-ss, and it reads at least 207.7 mV at the crossings. These project rows are missed:
+ss, and it reads at least 180.9 mV at the crossings. These project rows are missed:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| sink_hold_fast | at most 1 % | 6.2044 | ff_hot_low |
-| sink_hold_fast | at most 1 % | 2.1157 | ff_low_logic |
-| sink_hold_precise | at most 1 % | 1.9995 | ff_hot_low |
-| sink_hold_precise | at most 1 % | 1.0093 | ff_low_logic |
-| logic_supply | at most 0.1 %FS | 0.2178 | ss_cold_high |
-| logic_supply | at most 0.1 %FS | 0.1438 | ss_fast_passives |
-| logic_supply | at most 0.1 %FS | 0.1004 to 0.1577 | tt, all 8 samples |
+| sink_hold_fast | at most 1 % | 4.40 | ff_hot_low |
+| sink_hold_fast | at most 1 % | 1.64 | ff_low_logic |
+| sink_hold_fast | at most 1 % | 1.03 | ff_slow_passives |
+| sink_hold_precise | at most 1 % | 1.40 | ff_hot_low |
 
-Both sink misses are at ff and 105 C with VDDD at 1.08 V, which in the vtc testbench also sets
-the high level of DCG and the other phases. At ss_cold_high, with the phases at 1.32 V, the sink
-holds within 0.72 %. Every vtc figure at ff_slow_passives is missing, because its run stopped.
+They stand in `signoff/pending` under the rows sink_hold_fast and sink_hold_precise, which miss
+at the sign-off corners too. The fast sink holds within 0.51 % at ss_cold_high and within 0.61 %
+in every mismatch sample.
 
 ## Not run
 
 - The transfer, startup, power and model benches were not run at the crossings.
-- The vtc run at ff_slow_passives was not repeated with other simulator options.
 - The crossings are single runs without mismatch, and the mismatch samples were taken at tt
   alone. Noise was not run with mismatch.
 - The sf and fs transistor corners were not run.
-- No crossing was run with `--schematic`, so the extracted vtc_core and detector were not
-  compared with their schematics here.
+- No crossing was run with `--schematic`, so the extracted blocks were not compared with their
+  schematics here.

@@ -125,3 +125,27 @@ the schematic. About 2 fF of wiring on each of trip and trip_b loaded the trip i
 slow ramp drives with little overdrive. The trip inverter grew from 3 um to a 4 um nfet and a 6 um
 pfet (0.3 um long), and the second stage was mirrored so that trip_b leaves away from trip. The
 delay at ss is 0.924 ns extracted, with the trip 11 mV higher and 145 mV of headroom.
+
+## The sink's trip instant came from another detector
+
+The vtc testbench took the sink current at the trip as the instant x crossed the trip voltage of
+a second, lone detector. With the kit's mismatch the two detectors trip a few mV apart, and in
+precise mode, where x falls at about 10 mV/ns, x of one tt sample (`make mismatch`, 16:14) crossed
+the lone detector's trip voltage while DCG was already opening, which read a 65.8% change. The
+testbench now takes the trip as the instant the first stage of the channel's own detector crosses
+half the supply, and fails if that instant does not fall inside the ramp.
+
+## A single cascode cannot hold the sink at ff
+
+With the bias drawn, the sink current still changed by 2 to 6% over the 0.1 V ramp at ff and
+105 C (vtc runs at 14:53). Probes of the 0.1 V conversion on the extracted bias showed three
+causes. At ff and 1.08 V, ISINK ends near 0.41 V, the fast units' cascode keeps only 55 mV, and its
+tail falls 51 mV. At tt and 1.32 V the cascode has 0.2 V, yet its gain of about 25 lets the tails
+fall 32 mV, and the mirror, with an Early voltage near 4 V at 0.3 V, loses 1.1%. At ss and 1.08 V
+the current rises instead, because the fast units' drain lags ISINK between the two halves of the
+steering gate. One attempt widened the mirror units and their reference to 6 um by 4 um with a
+36 um RC, which took the fast change at ff and 1.08 V from 6.3% to 2.4% on the schematic but made
+tt at 1.32 V worse and the precise noise at ff 0.67 mV; it was not kept. Even with ideal cascode and
+mirror gate lines, no sizing of RC, mirror, cascode or steering gate held ff at 1.32 V within 1.3%.
+Holding 1% at ff needs more output resistance than one cascode gives (a gain-boosted cascode, with
+a stability row of its own) or more drain voltage at the trip.
