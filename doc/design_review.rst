@@ -278,8 +278,8 @@ Capture timing (R1)
     The gate-level codes are 8 to 19 codes higher, which is 0.4 to 0.95 ns less ramp time.
     Part of it can be the different START and DCG edges of real gates, which the d_cosim
     bridges do not have, but the pair near the carry into bit 5 is about one ring period
-    (10 codes) further off than the pair near bit 4. The cause is not found yet, and the case
-    stays open as ``capture_timing`` in ``signoff/pending``.
+    (10 codes) further off than the pair near bit 4. The counter that the ring outran (C1) was
+    the cause; the runs below, on the circuit with the dividers, close the case.
 
 Capture timing with the ring-rate dividers (C1, D4)
     ``make capture-run`` on the circuit with the dividers, synthesised control, conversions 6 to
@@ -299,18 +299,20 @@ Capture timing with the ring-rate dividers (C1, D4)
     tt run reads 0 misses in 7 words without OVR (the 0.1 V word is OVR, as the bias is not
     settled six conversions after RST_N). The ff_cold run (15:11, 51 minutes) reads 0 misses in 7
     words without OVR, four of which had a P0 edge after TIN's crossing. The ss_cold_high run of
-    15:11 stopped at 422.6 ns with 'Timestep too small' on CLK; it was started again at 15:38 with
-    reltol=1e-4 and had not finished when this was written, so capture_timing stays in
-    ``signoff/pending``.
+    15:11 stopped at 422.6 ns with 'Timestep too small' on CLK; run again from 15:38 with
+    reltol=1e-4 (110 minutes, under load), it reads 0 misses in 6 words without OVR (0.1 and
+    0.2 V end at STOP, as the bias is not settled there). The ff_cold and ss_cold_high runs had the
+    detector with the wider trip inverter that was later taken back (design failures); the
+    detector does not take part in the count.
 
 Logic supply below the analog supply (C2)
-    ``signoff sim signoff/spotvolt.toml vtc`` at tt, ss and ff (2026-12-22, 14:53 and 15:05,
-    extracted VTC core, bias and detector). With the 0.1 V ramp timed from the ideal DCG source
-    crossing half the logic supply, the shift with the phases at 1.08 V read 0.110 to 0.130 %FS
-    at tt and 0.154 to 0.188 %FS at ff. Timed as the ring counts it, from TIN rise to TIN fall,
-    it reads at most 0.040 %FS at tt, 0 at ss (where VDDD is already 1.08 V) and 0.011 %FS at
-    ff. The row compares TIN's high time, and the testbench prints the DCG-timed shift beside
-    it as logic_shift_dcg_pct.
+    ``signoff sim signoff/spotvolt.toml vtc`` at tt, ss and ff (2026-12-22, 17:42, extracted VTC
+    core, bias and detector). With the 0.1 V ramp timed from the ideal DCG source crossing half
+    the logic supply, the shift with the phases at 1.08 V reads 0.110 to 0.130 %FS at tt and 0.143
+    to 0.188 %FS at ff. Timed as the ring counts it, from TIN rise to TIN fall, it reads at most
+    0.020 %FS at tt, 0 at ss (where VDDD is already 1.08 V) and 0.011 %FS at ff. The row compares
+    TIN's high time, and the testbench prints the DCG-timed shift beside it as
+    logic_shift_dcg_pct.
 
 Cost of a whole-channel slice (D3)
     ``make speed-run`` converts five inputs in fast mode from conversion 12 at tt, with the

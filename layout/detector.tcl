@@ -7,8 +7,8 @@ cd build/layout
 # finger width, length, fingers and the nets on its left column, gate and
 # right column. Two fingers put the rail outside and the right net in the middle.
 set columns {
-    {MPTRIP   3.0 0.3  2 vdd    x       trip}    {MNTRIP   2.0 0.3  2 vss     x       trip}
-    {MPTRIPB  0.4 0.13 1 vdd    trip    trip_b}  {MNTRIPB  0.8 0.13 1 vss     trip    trip_b}
+    {MPTRIP   1.5 0.3  2 vdd    x       trip}    {MNTRIP   1.5 0.3  2 vss     x       trip}
+    {MPTRIPB  0.4 0.13 1 trip_b trip    vdd}     {MNTRIPB  0.8 0.13 1 trip_b  trip    vss}
     {MPCLR3   1.5 0.13 1 qb     trip_b  vdd}     {MNCLR3   0.6 0.13 1 vss     trip_b  clr_s2}
     {MPCLR2   0.5 0.13 1 qb     stop_b  vdd}     {MNCLR2   0.6 0.13 1 clr_s2  stop_b  clr_s1}
     {MPCLR1   0.5 0.13 1 qb     start_h vdd}     {MNCLR1   0.6 0.13 1 clr_s1  start_h clr_s0}

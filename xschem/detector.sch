@@ -303,40 +303,40 @@ T {MNSET1 0.5u/0.13u: low for about 0.4 ns after START rises} 1160 1290 0 0 0.2 
 T {Trip inverter} 1880 -330 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -230 0 0 {name=MPTRIP
 l=0.3u
-w=6u
+w=3u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04p
-ad=1.02p
-ps=13.36u
-pd=6.68u
+as=1.02p
+ad=0.51p
+ps=7.36u
+pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-comment="weak pull-up, 1.5 nfet widths lift the trip within the ss headroom"}
+comment="weak pull-up, a pfet at the nfet width"}
 C {devices/lab_pin.sym} 1940 -200 2 0 {name=l65 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 1940 -260 2 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1940 -230 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 -230 0 0 {name=l68 sig_type=std_logic lab=x}
-T {MPTRIP 6u/0.3u: weak pull-up, 1.5 nfet widths lift the trip within the ss headroom} 2120 -240 0 0 0.2 0.2 {}
+T {MPTRIP 3u/0.3u: weak pull-up, a pfet at the nfet width} 2120 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -60 0 0 {name=MNTRIP
 l=0.3u
-w=4u
+w=3u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=0.68p
-ps=9.36u
-pd=4.68u
+as=1.02p
+ad=0.51p
+ps=7.36u
+pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-comment="wide for gain at the trip, near 0.49 to 0.55 V, two fingers halve the drain"}
+comment="strong pull-down puts the trip near 0.47 to 0.52 V, two fingers halve the drain"}
 C {devices/lab_pin.sym} 1940 -90 2 0 {name=l69 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 1940 -30 2 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 -60 2 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 -60 0 0 {name=l72 sig_type=std_logic lab=x}
-T {MNTRIP 4u/0.3u: wide for gain at the trip, near 0.49 to 0.55 V, two fingers halve the drain} 2120 -70 0 0 0.2 0.2 {}
+T {MNTRIP 3u/0.3u: strong pull-down puts the trip near 0.47 to 0.52 V, two fingers halve the drain} 2120 -70 0 0 0.2 0.2 {}
 T {Second stage} 2840 -330 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -230 0 0 {name=MPTRIPB
 l=0.13u

@@ -39,9 +39,8 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 ## Results
 
 The figures below come from `signoff sim signoff/spotvolt.toml BENCH --corner C` runs made on
-2026-12-22 between 14:30 and 16:55 on this circuit (transfer, startup and power at 14:30 with the
-first drawing of the detector, whose trip path was widened later that day; vtc at 16:44; noise at
-15:12), each bench at one corner, and from the sign-off runs of the drawn blocks. Transfer, vtc and noise simulate the extracted VTC core, bias
+2026-12-22 between 14:30 and 16:55 on this circuit (transfer, startup and power at 14:30, vtc and noise at
+17:42), each bench at one corner, and from the sign-off runs of the drawn blocks. Transfer, vtc and noise simulate the extracted VTC core, bias
 and detector (capacitance only) with the schematics of input_switch and tdc_ring; ring simulates
 the tdc_ring schematic; startup and transfer use the d_cosim control, and power the synthesised
 control on the kit's transistor-level cells. Each figure is the worst over the corners and supply
@@ -51,36 +50,36 @@ ss, ff and mismatch runs are made by `signoff run` in CI, whose log prints every
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical: fast span | at least 128 codes | 195 | tt | extracted core | met at tt, first detector drawing |
-| function: fast span | at least 100 codes | 195 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
-| monotonic_fast: least fast step | at least 1 code | 6 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
-| monotonic_precise: least precise step | at least 1 code | 24 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
+| function_typical: fast span | at least 128 codes | 195 | tt | extracted core | met at tt |
+| function: fast span | at least 100 codes | 195 | tt | extracted core | met at tt; ss and ff in CI |
+| monotonic_fast: least fast step | at least 1 code | 6 | tt | extracted core | met at tt; ss and ff in CI |
+| monotonic_precise: least precise step | at least 1 code | 24 | tt | extracted core | met at tt; ss and ff in CI |
 | monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | | tt | extracted core | in CI only |
 | model_match | at most 0.5 %FS | no model yet | | | pending |
-| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.172 | ff, 1.08 V | extracted core | met |
-| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.32 | ss, 1.32 V | extracted core | met |
-| trip_headroom: vtc.headroom_mv | at least 100 mV | 145.6 | ss | extracted core | met |
-| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.596 | ff | extracted core | met |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.171 | ss, 1.08 V | extracted core | met |
+| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.90 | ss, 1.32 V | extracted core | met |
+| trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | extracted core | met |
+| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.616 | ff | extracted core | met |
 | ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
-| first_code_enable: startup.enable_us | at most 2 us | 1.56 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
-| first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt | extracted core | met at tt, first detector drawing; ss and ff in CI |
-| power_fast: power.total_mw | at most 0.75 mW | 0.671 | tt, 0.1 V | extracted core, synthesised control | met, first detector drawing |
+| first_code_enable: startup.enable_us | at most 2 us | 1.56 | tt | extracted core | met at tt; ss and ff in CI |
+| first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt | extracted core | met at tt; ss and ff in CI |
+| power_fast: power.total_mw | at most 0.75 mW | 0.671 | tt, 0.1 V | extracted core, synthesised control | met |
 | sndr_precise, sndr_fast, and their stretch rows | at least 48 and 40 dB | no model yet | | | pending |
 | offset, gain error and supply sensitivity | reported | no model yet | | | pending |
 | logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
 | flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
-| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 315 um2 | | drawn layout | reported |
-| ramp_memory (project row) | at most 1 %FS | 0.050 | tt, 1.32 V | extracted core | met |
-| sink_hold_fast (project row) | at most 1 % | 4.41 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
-| sink_hold_precise (project row) | at most 1 % | 1.40 | ff, 1.08 V | extracted core | missed at ff, pending |
-| logic_supply (project row) | at most 0.1 %FS | 0.040 | tt, 1.2 V | extracted core | met |
+| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 301 um2 | | drawn layout | reported |
+| ramp_memory (project row) | at most 1 %FS | 0.055 | ff, 1.32 V | extracted core | met |
+| sink_hold_fast (project row) | at most 1 % | 6.85 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
+| sink_hold_precise (project row) | at most 1 % | 2.18 | ff, 1.08 V | extracted core | missed at ff, pending |
+| logic_supply (project row) | at most 0.1 %FS | 0.020 | tt, 1.2 V | extracted core | met |
 | ring_dividers (project row) | 0 edges | 0 | every corner, -20 and 105 C | schematic | met |
 | bias_flat (bias) | at most 1.5 % | 0.981 | ff | extracted bias | met, SIGNOFF PASS |
-| detector_delay (detector) | at most 1 ns | 0.924 | ss | extracted detector | met, SIGNOFF PASS |
+| detector_delay (detector) | at most 1 ns | 1.023 | ss | extracted detector | missed at ss, pending; SIGNOFF OPEN |
 | dcg_drop (vtc_core) | at most 50 mV | 49.18 | ss | extracted core | met, SIGNOFF PASS |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The three drawn blocks end
-SIGNOFF PASS on their own configurations. The channel's configuration ends SIGNOFF OPEN at best,
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The VTC core and the bias end
+SIGNOFF PASS on their own configurations, and the detector SIGNOFF OPEN on its delay row. The channel's configuration ends SIGNOFF OPEN at best,
 because the rows and parts in `signoff/pending` stand open.
 
 ## Limits of this cut
@@ -88,6 +87,8 @@ because the rows and parts in `signoff/pending` stand open.
 - The sink current falls by more than 1% between the start of the 0.1 V ramp and the trip at
   the low supply, worst at ff and 105 C with VDD at 1.08 V (rows sink_hold_fast and
   sink_hold_precise, project rows, in `signoff/pending`).
+- The detector's trip delay on its extracted layout is 1.023 ns at ss, 23 ps over its 1 ns
+  budget (doc/layout.md).
 - The bias occupies 6076 um2 and the control about 6000 um2 when synthesised, against 300 and
   3500 um2 in the plan; area is reported, not bound.
 - The real-number model, the logic testbench, the OpenROAD flow and their rows and faults are not
@@ -108,7 +109,7 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make` | netlists the schematics, compiles and synthesises the control, and converts a short input staircase at the typical corner, printing the codes |
 | `make test` | runs the measurement and control tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the VTC core, the bias and the detector in Magic into build/layout/ |
-| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the synthesised control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, about 40 minutes) |
+| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the synthesised control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
 | `make speed-run` | times the same whole-channel slice on this circuit and on an earlier revision (outside CI) |
 | `make crossings` | runs vtc, ring and noise at five corner crossings (outside CI, doc/crossings.md) |
 | `make mismatch` | runs vtc and ring on 8 mismatch samples at tt (outside CI, doc/crossings.md) |

@@ -52,37 +52,37 @@ schematic", because part of each netlist is a schematic.
 ## Results
 
 The figures come from one run of `make crossings` and one of `make mismatch`, both started at
-16:44 on 2026-12-22, after the vtc testbench took the sink's trip instant from the channel's own
+17:42 on 2026-12-22, after the vtc testbench took the sink's trip instant from the channel's own
 detector (design failures). The circuit is the one committed with this file.
 
 | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | ff_low_logic |
 |---|---|---|---|---|---|
-| noise.detector_mv | 0.2485 | 0.363 | 0.2925 | 0.2862 | 0.3677 |
-| noise.fast_detector_mv | 0.2485 | 0.363 | 0.2925 | 0.2862 | 0.3677 |
-| noise.fast_input_mv | 0.511 | 0.5506 | 0.5225 | 0.511 | 0.597 |
-| noise.fast_ktc_mv | 0.0869 | 0.1197 | 0.1059 | 0.0947 | 0.1197 |
-| noise.fast_sink_mv | 0.4379 | 0.3964 | 0.4198 | 0.4126 | 0.4548 |
+| noise.detector_mv | 0.2616 | 0.3821 | 0.3106 | 0.2994 | 0.3851 |
+| noise.fast_detector_mv | 0.2616 | 0.3821 | 0.3106 | 0.2994 | 0.3851 |
+| noise.fast_input_mv | 0.5244 | 0.5706 | 0.5375 | 0.5234 | 0.6171 |
+| noise.fast_ktc_mv | 0.0867 | 0.1194 | 0.1057 | 0.0945 | 0.1194 |
+| noise.fast_sink_mv | 0.4462 | 0.4067 | 0.4258 | 0.4187 | 0.4672 |
 | noise.fast_worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| noise.input_mv | 0.5044 | 0.5485 | 0.5202 | 0.5061 | 0.5961 |
-| noise.ktc_mv | 0.0869 | 0.1197 | 0.1059 | 0.0947 | 0.1197 |
-| noise.sink_mv | 0.4303 | 0.3934 | 0.4169 | 0.4066 | 0.4537 |
+| noise.input_mv | 0.519 | 0.5671 | 0.5363 | 0.5205 | 0.6159 |
+| noise.ktc_mv | 0.0867 | 0.1194 | 0.1057 | 0.0945 | 0.1194 |
+| noise.sink_mv | 0.4398 | 0.4017 | 0.4243 | 0.4152 | 0.4656 |
 | noise.worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 | ring.divider_errors | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | ring.fall_ps | 51.1337 | 56.0095 | 64.3343 | 44.9003 | 40.5755 |
 | ring.hold_mv | 660.0 | 539.988 | 599.998 | 599.999 | 659.988 |
 | ring.rise_ps | 49.9221 | 50.9216 | 62.8552 | 42.334 | 37.1907 |
 | ring.step_ps | 50.5142 | 53.4568 | 63.5976 | 43.6242 | 38.9122 |
-| vtc.detector_input_ua | -3.7837 | -3.6966 | -4.1285 | -3.5907 | -3.8676 |
-| vtc.headroom_mv | 288.989 | 180.896 | 224.703 | 248.273 | 323.056 |
-| vtc.inl_pct | 0.139 | 0.1623 | 0.1422 | 0.0667 | 0.0459 |
-| vtc.logic_shift_pct | 0.0091 | 0.0 | 0.0 | 0.0091 | 0.0 |
-| vtc.memory_pct | 0.0091 | 0.0 | 0.0221 | 0.0181 | 0.0221 |
-| vtc.precise_detector_input_ua | -1.0419 | -1.0613 | -1.1184 | -1.0204 | -1.1129 |
-| vtc.precise_ramp_max_ns | 82.047 | 58.789 | 62.428 | 77.781 | 72.631 |
-| vtc.precise_sink_change_pct | 0.7763 | 1.4033 | 0.7884 | 0.7538 | 0.8992 |
-| vtc.ramp_max_ns | 21.295 | 15.52 | 16.579 | 20.153 | 18.801 |
-| vtc.ramp_zero_ns | 22.659 | 16.644 | 17.701 | 21.519 | 19.913 |
-| vtc.sink_change_pct | 0.5069 | 4.4 | 0.2045 | 1.0349 | 1.6443 |
+| vtc.detector_input_ua | -1.9666 | -1.9766 | -2.1557 | -1.946 | -2.1379 |
+| vtc.headroom_mv | 308.461 | 207.731 | 242.552 | 274.015 | 359.721 |
+| vtc.inl_pct | 0.1369 | 0.0663 | 0.1344 | 0.0671 | 0.058 |
+| vtc.logic_shift_pct | 0.0091 | 0.0 | 0.0 | 0.0 | 0.0 |
+| vtc.memory_pct | 0.0 | 0.011 | 0.0221 | 0.0272 | 0.0331 |
+| vtc.precise_detector_input_ua | -0.5646 | -0.5964 | -0.5971 | -0.5908 | -0.6579 |
+| vtc.precise_ramp_max_ns | 84.175 | 61.341 | 64.043 | 80.668 | 76.093 |
+| vtc.precise_sink_change_pct | 0.8897 | 2.176 | 0.9336 | 0.8885 | 1.133 |
+| vtc.ramp_max_ns | 21.87 | 16.233 | 17.027 | 20.917 | 19.716 |
+| vtc.ramp_zero_ns | 23.235 | 17.352 | 18.148 | 22.282 | 20.829 |
+| vtc.sink_change_pct | 0.7629 | 6.8348 | 0.1998 | 1.3881 | 2.3008 |
 
 The noise figures are estimates from .noise. Every run finished. At ff_hot_low and
 ff_low_logic, VDDD is already 1.08 V, so the conversion with the phases at 1.08 V repeats the
@@ -95,13 +95,13 @@ The standard deviation is taken over the samples with n - 1.
 
 | Figure | Least | Greatest | Standard deviation |
 |---|---|---|---|
-| vtc.inl_pct | 0.086 | 0.1329 | 0.0147 |
-| vtc.ramp_max_ns | 18 | 18.53 | 0.1799 |
-| vtc.headroom_mv | 235.7 | 240.5 | 1.512 |
-| vtc.memory_pct | 0 | 0.0101 | 0.005186 |
-| vtc.sink_change_pct | 0.5586 | 0.6109 | 0.01714 |
-| vtc.precise_sink_change_pct | 0.7536 | 0.7698 | 0.006076 |
-| vtc.logic_shift_pct | 0 | 0.0297 | 0.009821 |
+| vtc.inl_pct | 0.0847 | 0.1127 | 0.01076 |
+| vtc.ramp_max_ns | 18.66 | 19.16 | 0.1706 |
+| vtc.headroom_mv | 252.8 | 262 | 2.726 |
+| vtc.memory_pct | 0 | 0.02 | 0.008348 |
+| vtc.sink_change_pct | 0.8599 | 0.9645 | 0.03509 |
+| vtc.precise_sink_change_pct | 0.8843 | 0.906 | 0.007647 |
+| vtc.logic_shift_pct | 0 | 0.0101 | 0.005176 |
 | ring.step_ps | 51.7 | 53.22 | 0.5593 |
 | ring.divider_errors | 0 | 0 | not measured |
 
@@ -115,18 +115,19 @@ the testbench, which is mended.
 
 No row of the specification is missed at a crossing or in a sample. Linearity, the fast ramp at
 either supply, the precise noise and the ring step all hold. The trip headroom is bound only at
-ss, and it reads at least 180.9 mV at the crossings. These project rows are missed:
+ss, and it reads at least 207.7 mV at the crossings. These project rows are missed:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| sink_hold_fast | at most 1 % | 4.40 | ff_hot_low |
-| sink_hold_fast | at most 1 % | 1.64 | ff_low_logic |
-| sink_hold_fast | at most 1 % | 1.03 | ff_slow_passives |
-| sink_hold_precise | at most 1 % | 1.40 | ff_hot_low |
+| sink_hold_fast | at most 1 % | 6.83 | ff_hot_low |
+| sink_hold_fast | at most 1 % | 2.30 | ff_low_logic |
+| sink_hold_fast | at most 1 % | 1.39 | ff_slow_passives |
+| sink_hold_precise | at most 1 % | 2.18 | ff_hot_low |
+| sink_hold_precise | at most 1 % | 1.13 | ff_low_logic |
 
 They stand in `signoff/pending` under the rows sink_hold_fast and sink_hold_precise, which miss
-at the sign-off corners too. The fast sink holds within 0.51 % at ss_cold_high and within 0.61 %
-in every mismatch sample.
+at the sign-off corners too. The fast sink holds within 0.77 % at ss_cold_high and within 0.97 %
+in every mismatch sample, and the precise sink within 0.91 % in every sample.
 
 ## Not run
 

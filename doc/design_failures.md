@@ -120,11 +120,14 @@ M1.b; the script moves that contact out by 60 nm for devices under 0.16 um.
 
 ## The detector's wiring pushed its delay past 1 ns
 
-On the first drawing the trip delay at ss was 1.023 ns on the extracted layout against 0.873 ns on
-the schematic. About 2 fF of wiring on each of trip and trip_b loaded the trip inverter, which the
-slow ramp drives with little overdrive. The trip inverter grew from 3 um to a 4 um nfet and a 6 um
-pfet (0.3 um long), and the second stage was mirrored so that trip_b leaves away from trip. The
-delay at ss is 0.924 ns extracted, with the trip 11 mV higher and 145 mV of headroom.
+On the drawn detector the trip delay at ss is 1.023 ns on the extracted layout against 0.873 ns on
+the schematic. About 2 fF of wiring on each of trip and trip_b loads the trip inverter, which the
+slow ramp drives with little overdrive. Growing the trip inverter from 3 um to a 4 um nfet and a
+6 um pfet (0.3 um long) and mirroring the second stage gave 0.924 ns at ss, with the trip 11 mV
+higher. With that detector, the start-up run at tt in CI (2026-12-22, 17:21) found the precise
+code still rising by 1 to 4 codes a conversion from 1.56 to 2.36 us after EN (2753 to 2761), so no
+three conversions within 2 codes ended the sequence, where the first drawing settled at 1.56 us.
+The cause was not found in the time left, and the first drawing is back; the delay row stays open.
 
 ## The sink's trip instant came from another detector
 

@@ -69,27 +69,24 @@ row holds the delay to 1 ns at every corner.
 
 | Corner | trip_v (V) | delay_ns, schematic | delay_ns, extracted |
 |---|---|---|---|
-| tt, 1.2 V, 27 C | 0.515 | 0.495 | 0.567 |
-| ss, 1.08 V, -20 C | 0.485 | 0.809 | 0.924 |
-| ff, 1.32 V, 105 C | 0.551 | 0.359 | 0.409 |
+| tt, 1.2 V, 27 C | 0.493 | 0.533 | 0.622 |
+| ss, 1.08 V, -20 C | 0.474 | 0.873 | 1.023 |
+| ff, 1.32 V, 105 C | 0.515 | 0.387 | 0.449 |
 
-The extracted figures are from `signoff run signoff/detector.toml` on 2026-12-22 at 15:05, and the
-schematic figures from `signoff sim signoff/detector.toml detector --schematic` at each corner.
+The extracted figures are from `signoff run signoff/detector.toml` on 2026-12-22 at 17:43.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | zero errors |
-| LVS, Magic and netgen | 34 devices and 6 ports match |
-| Area | 315.2 um2 (28.6 um by 11.3 um) |
-| Extracted wiring | 36.3 fF |
+| LVS, Magic and netgen | match |
+| Area | 300.9 um2 (28.6 um by 10.8 um) |
+| Extracted wiring | 35.7 fF |
 
-The row is met at every corner, with 76 ps to spare at ss. The first drawing read 1.023 ns at ss,
-because about 2 fF of wiring on each of trip and trip_b loaded the trip inverter (design failures).
-The trip inverter is now a 4 um nfet and a 6 um pfet, both 0.3 um long in two fingers, and the
-second stage is mirrored so that trip_b leaves away from trip. The wider inverter raises the trip
-voltage by about 11 mV at ss, and the trip headroom at ss is 145 mV against the 100 mV of its row.
-It also raises the detector's input capacitance on x from 15.4 to 22.4 fF at ss for x above 0.7 V,
-and near the trip its small-signal input capacitance peaks at about 156 fF instead of about 90 fF.
+The delay row is not met at ss by 23 ps. The extracted wiring adds about 150 ps there, mostly on
+trip, which the weak pfet of the trip inverter charges, and on trip_b and qb. A trip inverter of a
+4 um nfet and a 6 um pfet, with the second stage mirrored so that trip_b leaves away from trip,
+gave 0.924 ns at ss, but the channel's precise code then settled too slowly after EN at tt (design
+failures), so that drawing was taken back.
 
 ## Isolated p-well
 
