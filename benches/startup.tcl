@@ -9,7 +9,9 @@ dict with corner {}
 set input 0.1
 set release 20e-9
 set enable 203.1e-9
-set segment 2.3e-6
+# Each segment must hold a first valid code at the row's 2 us and the three
+# precise conversions (0.6 us) that confirm it, with one conversion to spare
+set segment 2.7e-6
 
 # Deck of one start-up sequence, which writes its words on the clock grid
 proc sequence {name mode changes stop} {

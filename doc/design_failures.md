@@ -152,3 +152,11 @@ tt at 1.32 V worse and the precise noise at ff 0.67 mV; it was not kept. Even wi
 mirror gate lines, no sizing of RC, mirror, cascode or steering gate held ff at 1.32 V within 1.3%.
 Holding 1% at ff needs more output resistance than one cascode gives (a gain-boosted cascode, with
 a stability row of its own) or more drain voltage at the trip.
+
+## The start-up segment was too short to confirm a late first code
+
+Each start-up sequence gave an event 2.3 us before the next, and a first valid code counts only
+once three conversions after it stay within 2 codes. In precise mode those three conversions take
+0.6 us, so no first code later than about 1.7 us after EN could be confirmed, although the row
+allows 2 us. At ff, with the bias drawn, the precise code settled 1.76 us after EN and the
+testbench reported that it never settled (run at 17:55). The segments are now 2.7 us long.
