@@ -40,15 +40,10 @@ foreach corner $corners {
         control gates stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples \
         saves [join $saves] probes $probes]
-    set text [channel::deck "spotvolt capture timing, $name" $options]
     if {$extra ne ""} {
-        set marked [string map [list "\n.option method=gear\n" "\n.option method=gear $extra\n"] $text]
-        if {$marked eq $text} {
-            error "capture_run: no '.option method=gear' line in the $name deck for $extra"
-        }
-        set text $marked
+        dict set options spice_options $extra
     }
-    dict set jobs $name [list $folder $text $supply $logic]
+    dict set jobs $name [list $folder [channel::deck "spotvolt capture timing, $name" $options] $supply $logic]
 }
 
 # Run every corner at once

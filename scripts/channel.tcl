@@ -120,7 +120,8 @@ proc channel::control_files {control} {
 
 # Deck of the whole channel. Options: header, netlist, control, stop, vin
 # (start volts and steps), rst_n, en, mode (start level and changes), samples
-# (word times), probes (extra measure lines)
+# (word times), probes (extra measure lines), method, max_step, spice_options
+# (further .option settings on the method line)
 proc channel::deck {title options} {
     variable root
     set lines [list "* $title"]
@@ -146,7 +147,8 @@ proc channel::deck {title options} {
         set method [dict get $options method]
     }
     set max_step [expr {[dict exists $options max_step] ? [dict get $options max_step] : $channel::max_step}]
-    lappend lines ".option method=$method"
+    set extra [expr {[dict exists $options spice_options] ? " [dict get $options spice_options]" : ""}]
+    lappend lines ".option method=$method$extra"
 
     # KLU runs the few thousand transistors of the synthesised control more than twice as fast
     if {[dict get $options control] eq "gates"} {

@@ -5,9 +5,10 @@ source [file join [file dirname [info script]] measure.tcl]
 # Read the ramp of every input in range
 set log [expr {[llength $argv] ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) run.log]}]
 if {[catch {
+    set text [measure::slurp $log]
     set xs {}
     set ys {}
-    foreach row [measure::tagged [measure::slurp $log] vtc_point 2] {
+    foreach row [measure::tagged $text vtc_point 2] {
         lassign $row input ramp
         if {$input >= 0.1 - 1e-6 && $input <= 0.9 + 1e-6} {
             lappend xs $input
@@ -20,7 +21,7 @@ if {[catch {
     set inl [measure::linearity_pct $xs $ys]
 
     # Ramp memory: a 0.1 V ramp after five at 0.9 V against one after 0.1 V
-    set memory [measure::tagged [measure::slurp $log] vtc_memory 2]
+    set memory [measure::tagged $text vtc_memory 2]
     if {[llength $memory] != 1} {
         error "[llength $memory] memory lines in $log, not 1"
     }
@@ -29,7 +30,7 @@ if {[catch {
     set memory_pct [expr {100.0 * abs($after_high - $after_low) / abs($slope * 0.8)}]
 
     # The 0.1 V ramp with the logic supply at 1.08 V against the first one
-    set low_logic [measure::tagged [measure::slurp $log] vtc_low_logic 1]
+    set low_logic [measure::tagged $text vtc_low_logic 1]
     if {[llength $low_logic] != 1} {
         error "[llength $low_logic] vtc_low_logic lines in $log, not 1"
     }
@@ -37,8 +38,8 @@ if {[catch {
     set logic_shift_dcg_pct [expr {100.0 * abs([lindex $low_logic 0 0] - $first) / abs($slope * 0.8)}]
 
     # The same two conversions timed as the ring counts them, from TIN rise to TIN fall
-    set first_tin [measure::tagged [measure::slurp $log] vtc_first_tin 1]
-    set low_tin [measure::tagged [measure::slurp $log] vtc_low_logic_tin 1]
+    set first_tin [measure::tagged $text vtc_first_tin 1]
+    set low_tin [measure::tagged $text vtc_low_logic_tin 1]
     if {[llength $first_tin] != 1 || [llength $low_tin] != 1} {
         error "[llength $first_tin] vtc_first_tin and [llength $low_tin] vtc_low_logic_tin lines in $log, not 1 each"
     }
@@ -46,7 +47,7 @@ if {[catch {
 
     # Sink current from the start of the 0.1 V ramp to the trip, in each mode
     foreach mode {fast precise} {
-        set rows [measure::tagged [measure::slurp $log] vtc_sink_$mode 3]
+        set rows [measure::tagged $text vtc_sink_$mode 3]
         if {[llength $rows] != 1} {
             error "[llength $rows] vtc_sink_$mode lines in $log, not 1"
         }
