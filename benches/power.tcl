@@ -6,16 +6,18 @@ set corner [channel::corner power]
 dict with corner {}
 set reference 10e-6
 
-# Average over four conversions at 0.1 V, whose ramps are the longest and keep
-# the ring running longest, once the bias current is within 1%.
+# Average over two conversions at 0.1 V, whose ramps are the longest and keep
+# the ring running longest.
 # The synthesised control makes every simulated nanosecond cost seconds, so the
-# window opens before the blanking ends; the codes are not used here.
+# window opens at conversion 9, before the blanking ends. The sink is still
+# settling there: the ramps are 21 and 20 ns against 17.8 ns once settled (tt),
+# and the analog supply draws about 3% more, so the figure errs high.
 set release 20e-9
 set period $channel::period
 set length [channel::conversion 0]
 set start [channel::first_start $release]
 set from [expr {$start + 9 * $length}]
-set to [expr {$from + 4 * $length}]
+set to [expr {$from + 2 * $length}]
 set probes [list \
     "meas tran analog_current avg i(vsupply) from=[format %.6g $from] to=[format %.6g $to]" \
     "meas tran logic_current avg i(vlogic) from=[format %.6g $from] to=[format %.6g $to]" \

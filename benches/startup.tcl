@@ -10,8 +10,8 @@ set input 0.1
 set release 20e-9
 set enable 203.1e-9
 # Each segment must hold a first valid code at the row's 2 us and the three
-# precise conversions (0.6 us) that confirm it, with one conversion to spare
-set segment 2.7e-6
+# conversions that confirm it (0.6 us precise, 0.15 us fast), with a little to spare
+set segment [dict create 0 2.25e-6 1 2.7e-6]
 
 # Deck of one start-up sequence, which writes its words on the clock grid
 proc sequence {name mode changes stop} {
@@ -33,18 +33,20 @@ proc settle {words event finish mode} {
 if {[catch {
     # EN from power-down in each mode, then MODE to the other one, both
     # sequences at once
-    set change [expr {$enable + $segment}]
-    set finish [expr {$change + $segment}]
-    set jobs [concat [sequence fast_enable 0 [list [list $change 1]] $finish] \
-        [sequence precise_enable 1 [list [list $change 0]] $finish]]
+    set jobs {}
+    foreach mode {0 1} name {fast_enable precise_enable} {
+        set change($mode) [expr {$enable + [dict get $segment $mode]}]
+        set finish($mode) [expr {$change($mode) + [dict get $segment [expr {1 - $mode}]]}]
+        lappend jobs {*}[sequence $name $mode [list [list $change($mode) [expr {1 - $mode}]]] $finish($mode)]
+    }
     channel::simulate_together $folder $jobs
 
     set words [channel::grid_words [file join $folder fast_enable_words.txt] $logic]
-    set enable_fast [settle $words $enable $change 0]
-    set mode_precise [settle $words $change $finish 1]
+    set enable_fast [settle $words $enable $change(0) 0]
+    set mode_precise [settle $words $change(0) $finish(0) 1]
     set words [channel::grid_words [file join $folder precise_enable_words.txt] $logic]
-    set enable_precise [settle $words $enable $change 1]
-    set mode_fast [settle $words $change $finish 0]
+    set enable_precise [settle $words $enable $change(1) 1]
+    set mode_fast [settle $words $change(1) $finish(1) 0]
 } message]} {
     puts stderr "startup: $message"
     exit 1

@@ -228,7 +228,7 @@ freezes swept across a P0 edge. The ss and ff figures of that review were worked
      - minor
      - One clock buffer per divider, output from the slave's complementary node. The bias units
        are merged into fingered devices, and the whole channel integrates with the trapezoidal
-       rule and a 200 ps largest step (cost, below).
+       rule and a 1 ns largest step (cost, below).
      - ``make speed-run`` (runs below)
    * - D4
      - No run covers the case the change fixes, because every corner sets VDDD equal to VDD and
@@ -317,8 +317,36 @@ Logic supply below the analog supply (C2)
 Cost of a whole-channel slice (D3)
     ``make speed-run`` converts five inputs in fast mode from conversion 12 at tt, with the
     d_cosim control, once on revision 15e38b3 with gear and a 50 ps largest step, and once on the
-    working tree with the trapezoidal rule, a 200 ps largest step and the merged bias units,
-    both at once under the same load. The CPU time per simulated ns fell from 0.591 to 0.345 s,
-    42% less, short of the half asked; the codes of the two differ by up to 2 codes against the
-    1 code asked. Both stand in ``speed`` in ``signoff/pending``.
+    working tree with the trapezoidal rule, the merged bias units and the channel's largest step,
+    both at once under the same load. With a 200 ps step the CPU time per simulated ns fell from
+    0.591 to 0.345 s (42% less) under a heavy load. The run of 2026-12-22 at 21:08, with a 1 ns
+    step and the machine lightly loaded, reads 0.2625 and 0.1528 s (42% less), short of the half
+    asked. The codes of the two differ by up to 2 codes against the 1 code asked, at 0.7 and
+    0.9 V, where the two revisions also differ in their circuits. Both stand in ``speed`` in
+    ``signoff/pending``.
+
+Integration settings of a whole-channel run (D3)
+    The same slice on the working tree, eight settings at once on 2026-12-22 from 20:26 (one
+    ngspice each, schematic blocks, tt). Against the trapezoidal rule with reltol 1e-3 and a
+    200 ps largest step (143 s, 27,917 time points), KLU, trtol 10 or 3, vntol 1e-5 and
+    abstol 1e-10 change neither the time points nor the codes. A 1 ns largest step takes 6% fewer
+    time points with the same codes, and a precise-mode slice (0.1, 0.5 and 0.9 V) 10% fewer,
+    also with the same codes. reltol 2e-3 takes 29% fewer points but moves the codes by up to 6,
+    and reltol 1.5e-3 by up to 3. Gear of order 2 takes 45% more points. A clock without corners
+    (a tanh of a sine) saves 8% of the points but leaves the clock edge unresolved, and cutting
+    the ring phases off d_cosim saves none, so the events of the bridges do not set the cost. The
+    channel now integrates with a 1 ns largest step. In fast mode a ring edge takes about three
+    time points, and an idle clock period about 30 with the 1 ns step.
+
+Time of the whole of CI
+    CI ran in 3626 s on the landing of revision fe87e11. The sign-off of the channel takes almost
+    all of it. ``signoff run`` starts one job for each bench, corner and sample, at most one for
+    each core, in the order of the specification's rows, so the seven transfer jobs start first
+    and start-up and power last. By the single-corner runs of 2026-12-22 the whole-channel work
+    is about 350 CPU-minutes (transfer 7 x 28, start-up 3 x 2 x 12 to 22, power 30, vtc about
+    25), and a model of that queue on 8 cores gives 58 minutes, as measured. With the 1 ns step,
+    fast start-up segments of 2.25 us (a first code at 2 us and three fast conversions still fit)
+    and a power window of two conversions in place of four, the model gives about 50 minutes, and
+    at least 41 minutes even if no core ever waited. The 45 minutes asked are not reached, and
+    the case stays in ``speed`` in ``signoff/pending``.
 

@@ -8,12 +8,12 @@ cd build/layout
 # right column. Two fingers put the rail outside and the right net in the middle.
 set columns {
     {MPTRIP   1.5 0.3  2 vdd    x       trip}    {MNTRIP   1.5 0.3  2 vss     x       trip}
-    {MPTRIPB  0.4 0.13 1 trip_b trip    vdd}     {MNTRIPB  0.8 0.13 1 trip_b  trip    vss}
-    {MPCLR3   1.5 0.13 1 qb     trip_b  vdd}     {MNCLR3   0.6 0.13 1 vss     trip_b  clr_s2}
+    {MPTRIPB  0.4 0.13 1 vdd    trip    trip_b}  {MNTRIPB  0.8 0.13 1 vss     trip    trip_b}
+    {MPCLR3   2.0 0.13 1 vdd    trip_b  qb}      {MNCLR3   0.6 0.13 1 vss     trip_b  clr_s2}
     {MPCLR2   0.5 0.13 1 qb     stop_b  vdd}     {MNCLR2   0.6 0.13 1 clr_s2  stop_b  clr_s1}
     {MPCLR1   0.5 0.13 1 qb     start_h vdd}     {MNCLR1   0.6 0.13 1 clr_s1  start_h clr_s0}
     {MPCLR0   0.5 0.13 1 vdd    q       qb}      {MNCLR0   0.6 0.13 1 clr_s0  q       qb}
-    {MPTIN    3.0 0.13 1 tin    qb      vdd}     {MNTIN    1.5 0.13 1 tin     qb      vss}
+    {MPTIN    3.0 0.13 1 tin    qb      vdd}     {MNTIN    2.5 0.13 1 tin     qb      vss}
     {MPSETQ0  0.5 0.13 1 q      qb      vdd}     {MNSETQ0  0.5 0.13 1 q       qb      setq_s0}
     {MPSETQ1  0.5 0.13 1 q      set_b   vdd}     {MNSETQ1  0.5 0.13 1 setq_s0 set_b   vss}
     {MPSET1   0.5 0.13 1 set_b  delay3  vdd}     {MNSET1   0.5 0.13 1 vss     delay3  set_s0}
@@ -25,6 +25,10 @@ set columns {
     {MPSTART  0.5 0.13 1 start_b start  vdd}     {MNSTART  0.5 0.13 1 start_b start   vss}
     {MPSTOP   0.5 0.13 1 stop_b stop    vdd}     {MNSTOP   0.5 0.13 1 stop_b  stop    vss}
 }
+
+# The second stage and the qb pull-up keep their rails on the left. The
+# trip_b lane then runs between rails, away from trip and qb, which swing
+# against it and would couple to it twice over.
 
 # Series nodes joined on metal1 between neighbouring nfets
 set bridges {clr_s2 clr_s1 clr_s0 setq_s0 set_s0}

@@ -7,7 +7,7 @@ namespace eval channel {
     variable period 6.25e-9
     variable edge 100e-12
     variable method trap
-    variable max_step 200p
+    variable max_step 1n
 }
 
 # Report progress on stderr, which the sign-off tool does not parse
@@ -205,7 +205,7 @@ proc channel::deck {title options} {
     foreach line [dict get $options probes] {
         lappend lines $line
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage trantime tranpoints" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -256,6 +256,11 @@ proc channel::simulate_together {folder jobs} {
             }
         }
         dict set logs $name $text
+
+        # Report the CPU time of each run, the cost that a whole CI run adds up
+        if {[regexp {Transient analysis time = (\S+)} $text -> seconds] && [regexp {Transient timepoints = (\S+)} $text -> points]} {
+            say [format "ngspice %s: %.0f s of CPU, %d time points" $name $seconds $points]
+        }
     }
     say [format "ngspice %s took %.0f s" [join [dict keys $logs] {, }] [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $logs

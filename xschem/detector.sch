@@ -432,22 +432,22 @@ C {devices/lab_pin.sym} 3820 190 0 0 {name=l92 sig_type=std_logic lab=stop_b}
 T {MPCLR2 0.5u/0.13u: reset side, wide on trip_b for a fast reset} 4040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 360 0 0 {name=MPCLR3
 l=0.13u
-w=1.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.51p
-ad=0.51p
-ps=3.68u
-pd=3.68u
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-comment="reset side, wide on trip_b for a fast reset"}
+comment="wide, pulls qb up as soon as the trip lands"}
 C {devices/lab_pin.sym} 3860 390 2 0 {name=l93 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 3860 330 2 0 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3860 360 2 0 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3820 360 0 0 {name=l96 sig_type=std_logic lab=trip_b}
-T {MPCLR3 1.5u/0.13u: reset side, wide on trip_b for a fast reset} 4040 350 0 0 0.2 0.2 {}
+T {MPCLR3 2u/0.13u: wide, pulls qb up as soon as the trip lands} 4040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3840 530 0 0 {name=MNCLR0
 l=0.13u
 w=0.6u
@@ -613,19 +613,19 @@ C {devices/lab_pin.sym} 4780 -230 0 0 {name=l132 sig_type=std_logic lab=qb}
 T {MPTIN 3u/0.13u: drives the ring enable and the control input} 5000 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -60 0 0 {name=MNTIN
 l=0.13u
-w=1.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51p
-ad=0.51p
-ps=3.68u
-pd=3.68u
+as=0.85p
+ad=0.85p
+ps=5.68u
+pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-comment="drives the ring enable and the control input"}
+comment="wide, TIN falls fast after the trip"}
 C {devices/lab_pin.sym} 4820 -90 2 0 {name=l133 sig_type=std_logic lab=tin}
 C {devices/lab_pin.sym} 4820 -30 2 0 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4820 -60 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4780 -60 0 0 {name=l136 sig_type=std_logic lab=qb}
-T {MNTIN 1.5u/0.13u: drives the ring enable and the control input} 5000 -70 0 0 0.2 0.2 {}
+T {MNTIN 2.5u/0.13u: wide, TIN falls fast after the trip} 5000 -70 0 0 0.2 0.2 {}

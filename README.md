@@ -39,9 +39,10 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 ## Results
 
 The figures below come from runs made on 2026-12-22 on this circuit: `signoff sim
-signoff/spotvolt.toml BENCH --corner C`, one bench at one corner, for power (14:30), vtc and noise
-(17:42) and startup (18:32); the transfer runs of `signoff run signoff/spotvolt.toml` in a run of
-`bash .ci/run` on a clean clone started at 17:55 (stopped after transfer, see below); and the
+signoff/spotvolt.toml BENCH --corner C`, one bench at one corner, for transfer, vtc, noise and
+startup at tt, ss and ff and power at tt (all started between 21:10 and 21:16); ring from the
+runs at 14:43, whose circuit is unchanged; the mismatch samples of transfer from the run of
+`bash .ci/run` on a clean clone started at 17:55, on the first drawing of the detector; and the
 sign-off runs of the drawn blocks. Transfer, vtc and noise simulate the extracted VTC core, bias
 and detector (capacitance only) with the schematics of input_switch and tdc_ring; ring simulates
 the tdc_ring schematic; startup and transfer use the d_cosim control, and power the synthesised
@@ -51,56 +52,50 @@ ngspice has no periodic noise analysis.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical: fast span | at least 128 codes | 195 | tt | extracted core | met |
-| function: fast span | at least 100 codes | 134 | ss | extracted core | met |
+| function_typical: fast span | at least 128 codes | 194 | tt | extracted core | met |
+| function: fast span | at least 100 codes | 132 | ss | extracted core | met |
 | monotonic_fast: least fast step | at least 1 code | 4 | ss | extracted core | met |
 | monotonic_precise: least precise step | at least 1 code | 16 | ss | extracted core | met |
-| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 4 and 22 | tt, sample 4 | extracted core | met |
+| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 4 and 22 | tt, sample 4 | extracted core, first detector drawing | met |
 | model_match | at most 0.5 %FS | no model yet | | | pending |
-| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.171 | ss, 1.08 V | extracted core | met |
-| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.90 | ss, 1.32 V | extracted core | met |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.146 | ss, 1.08 V | extracted core | met |
+| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.88 | ss, 1.32 V | extracted core | met |
 | trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | extracted core | met |
-| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.616 | ff | extracted core | met |
+| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.630 | ff | extracted core | met |
 | ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
 | first_code_enable: startup.enable_us | at most 2 us | 1.76 | ff, precise mode | extracted core | met |
 | first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt, ss, ff | extracted core | met |
-| power_fast: power.total_mw | at most 0.75 mW | 0.671 | tt, 0.1 V | extracted core, synthesised control | met |
+| power_fast: power.total_mw | at most 0.75 mW | 0.673 | tt, 0.1 V | extracted core, synthesised control | met |
 | sndr_precise, sndr_fast, and their stretch rows | at least 48 and 40 dB | no model yet | | | pending |
 | offset, gain error and supply sensitivity | reported | no model yet | | | pending |
 | logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
 | flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
-| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 301 um2 | | drawn layout | reported |
-| ramp_memory (project row) | at most 1 %FS | 0.055 | ff, 1.32 V | extracted core | met |
-| sink_hold_fast (project row) | at most 1 % | 6.85 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
-| sink_hold_precise (project row) | at most 1 % | 2.18 | ff, 1.08 V | extracted core | missed at ff, pending |
-| logic_supply (project row) | at most 0.1 %FS | 0.020 | tt, 1.2 V | extracted core | met |
+| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 330 um2 | | drawn layout | reported |
+| ramp_memory (project row) | at most 1 %FS | 0.020 | tt, 1.32 V | extracted core | met |
+| sink_hold_fast (project row) | at most 1 % | 6.81 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
+| sink_hold_precise (project row) | at most 1 % | 2.16 | ff, 1.08 V | extracted core | missed at ff, pending |
+| logic_supply (project row) | at most 0.1 %FS | 0.020 | tt, 1.08 and 1.32 V | extracted core | met |
 | ring_dividers (project row) | 0 edges | 0 | every corner, -20 and 105 C | schematic | met |
 | bias_flat (bias) | at most 1.5 % | 0.981 | ff | extracted bias | met, SIGNOFF PASS |
-| detector_delay (detector) | at most 1 ns | 1.023 | ss | extracted detector | missed at ss, pending; SIGNOFF OPEN |
+| detector_delay (detector) | at most 1 ns | 0.952 | ss | extracted detector | met, SIGNOFF PASS |
 | dcg_drop (vtc_core) | at most 50 mV | 49.18 | ss | extracted core | met, SIGNOFF PASS |
 
-That run of `bash .ci/run` was stopped after its transfer runs, once a start-up run at ff had shown
-that the startup testbench's segments were too short to confirm a first code later than about
-1.7 us (doc/design_failures.md); the testbench was mended, and the whole of CI has not been run
-on the mended testbench.
-
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The VTC core and the bias end
-SIGNOFF PASS on their own configurations, and the detector SIGNOFF OPEN on its delay row. The channel's configuration ends SIGNOFF OPEN at best,
-because the rows and parts in `signoff/pending` stand open.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The VTC core, the bias and
+the detector end SIGNOFF PASS on their own configurations. The channel's configuration ends
+SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open.
 
 ## Limits of this cut
 
 - The sink current falls by more than 1% between the start of the 0.1 V ramp and the trip at
   the low supply, worst at ff and 105 C with VDD at 1.08 V (rows sink_hold_fast and
   sink_hold_precise, project rows, in `signoff/pending`).
-- The detector's trip delay on its extracted layout is 1.023 ns at ss, 23 ps over its 1 ns
-  budget (doc/layout.md).
 - The bias occupies 6076 um2 and the control about 6000 um2 when synthesised, against 300 and
   3500 um2 in the plan; area is reported, not bound.
 - The real-number model, the logic testbench, the OpenROAD flow and their rows and faults are not
   built yet.
-- The whole of CI takes longer than the 45 minutes aimed at; the whole-channel runs (transfer at
-  three corners and four mismatch samples, start-up at three corners and power) set its time.
+- The whole of CI takes about an hour on 8 cores (3626 s at the landing of revision fe87e11),
+  against the 45 minutes aimed at. The whole-channel runs (transfer at three corners and four
+  mismatch samples, start-up at three corners and power) set its time.
 
 ## Set-up
 

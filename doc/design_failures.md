@@ -120,14 +120,19 @@ M1.b; the script moves that contact out by 60 nm for devices under 0.16 um.
 
 ## The detector's wiring pushed its delay past 1 ns
 
-On the drawn detector the trip delay at ss is 1.023 ns on the extracted layout against 0.873 ns on
-the schematic. About 2 fF of wiring on each of trip and trip_b loads the trip inverter, which the
-slow ramp drives with little overdrive. Growing the trip inverter from 3 um to a 4 um nfet and a
-6 um pfet (0.3 um long) and mirroring the second stage gave 0.924 ns at ss, with the trip 11 mV
-higher. With that detector, the start-up run at tt in CI (2026-12-22, 17:21) found the precise
-code still rising by 1 to 4 codes a conversion from 1.56 to 2.36 us after EN (2753 to 2761), so no
-three conversions within 2 codes ended the sequence, where the first drawing settled at 1.56 us.
-The cause was not found in the time left, and the first drawing is back; the delay row stays open.
+On the first drawing of the detector the trip delay at ss was 1.023 ns on the extracted layout
+against 0.873 ns on the schematic. About 2 fF of wiring on each of trip and trip_b loaded the trip
+inverter, which the slow ramp drives with little overdrive. Growing the trip inverter from 3 um to
+a 4 um nfet and a 6 um pfet (0.3 um long) gave 0.924 ns, but with it the start-up run at tt in CI
+(2026-12-22, 17:21) found the precise code still rising by 1 to 4 codes a conversion from 1.56 to
+2.36 us after EN, so that drawing was taken back. Its cause was not found.
+
+The larger part of the wiring's cost was the trip_b lane, drawn beside trip's track. Since trip_b
+swings against trip, its 0.5 fF of coupling counted about twice (about 70 ps at ss). The second
+stage and the latch's trip-side pull-up are now mirrored so that trip_b runs between rails, the
+pull-up grows from 1.5 to 2 um and the TIN pull-down from 1.5 to 2.5 um, and the trip inverter is
+unchanged. The delay at ss is 0.952 ns, the trip voltages are the same, and the start-up run at tt
+reads 1.56 and 1.36 us as before.
 
 ## The sink's trip instant came from another detector
 
@@ -160,3 +165,12 @@ once three conversions after it stay within 2 codes. In precise mode those three
 0.6 us, so no first code later than about 1.7 us after EN could be confirmed, although the row
 allows 2 us. At ff, with the bias drawn, the precise code settled 1.76 us after EN and the
 testbench reported that it never settled (run at 17:55). The segments are now 2.7 us long.
+
+## The power window opened while the sink was settling
+
+The power testbench averaged conversions 9 to 12 after reset as if the bias current were within
+1% there. A d_cosim run of the same sequence at tt shows ramps of 21.2 to 18.9 ns in those
+conversions against 17.8 ns once settled after about 20 conversions, with about 3% more analog
+supply current. The ring runs longer and the sink draws more, so the figure errs high. The window
+stays early, because every simulated nanosecond of the synthesised control costs seconds, and the
+testbench now says so.

@@ -41,11 +41,13 @@ and never reach the channel.
 
 The columns run along the trip path first (trip inverter, second stage, reset side of the latch,
 TIN driver), then the set side and the START pulse chain. The trip inverter keeps its two fingers
-with a shared drain. The drain lanes of the second stage, the TIN driver and the latch columns on
-the trip path sit 0.5 um from their gate strip instead of 0.2 um, and trip, trip_b and qb have
-tracks beside nets that hold still while they switch. Both changes cut the coupling from input to
-output that slows the trip. The script stops with an error if two nets would share a lane or a
-column's gates do not line up.
+with a shared drain. The second stage and the latch's trip-side pull-up are mirrored, with their
+rails towards the trip inverter, so that the trip_b lane runs between rails and not beside trip's
+track. Because trip_b swings against trip, a lane beside it counts its coupling about twice. The
+drain lanes of the TIN driver and the latch columns on the trip path sit 0.5 um from their gate
+strip instead of 0.2 um, and trip, trip_b and qb have tracks beside nets that hold still while
+they switch. The script stops with an error if two nets would share a lane or a column's gates do
+not line up.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -69,24 +71,24 @@ row holds the delay to 1 ns at every corner.
 
 | Corner | trip_v (V) | delay_ns, schematic | delay_ns, extracted |
 |---|---|---|---|
-| tt, 1.2 V, 27 C | 0.493 | 0.533 | 0.622 |
-| ss, 1.08 V, -20 C | 0.474 | 0.873 | 1.023 |
-| ff, 1.32 V, 105 C | 0.515 | 0.387 | 0.449 |
+| tt, 1.2 V, 27 C | 0.493 | 0.521 | 0.574 |
+| ss, 1.08 V, -20 C | 0.474 | 0.852 | 0.952 |
+| ff, 1.32 V, 105 C | 0.515 | 0.375 | 0.408 |
 
-The extracted figures are from `signoff run signoff/detector.toml` on 2026-12-22 at 17:43.
+The extracted figures are from `signoff run signoff/detector.toml` on 2026-12-22 at 21:10, and the
+schematic figures from `signoff sim signoff/detector.toml detector --schematic` at each corner at
+21:11.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | zero errors |
 | LVS, Magic and netgen | match |
-| Area | 300.9 um2 (28.6 um by 10.8 um) |
-| Extracted wiring | 35.7 fF |
+| Area | 329.5 um2 (28.6 um by 11.8 um) |
+| Extracted wiring | 35.4 fF |
 
-The delay row is not met at ss by 23 ps. The extracted wiring adds about 150 ps there, mostly on
-trip, which the weak pfet of the trip inverter charges, and on trip_b and qb. A trip inverter of a
-4 um nfet and a 6 um pfet, with the second stage mirrored so that trip_b leaves away from trip,
-gave 0.924 ns at ss, but the channel's precise code then settled too slowly after EN at tt (design
-failures), so that drawing was taken back.
+The extracted wiring adds about 100 ps to the delay at ss, mostly on trip, which the weak pfet of
+the trip inverter charges, and on trip_b and qb. The first drawing, with the trip_b lane beside
+trip's track, the latch pull-up at 1.5 um and the TIN pull-down at 1.5 um, read 1.023 ns at ss.
 
 ## Isolated p-well
 
