@@ -318,12 +318,13 @@ Cost of a whole-channel slice (D3)
     ``make speed-run`` converts five inputs in fast mode from conversion 12 at tt, with the
     d_cosim control, once on revision 15e38b3 with gear and a 50 ps largest step, and once on the
     working tree with the trapezoidal rule, the merged bias units and the channel's largest step,
-    both at once under the same load. With a 200 ps step the CPU time per simulated ns fell from
-    0.591 to 0.345 s (42% less) under a heavy load. The run of 2026-12-22 at 21:08, with a 1 ns
-    step and the machine lightly loaded, reads 0.2625 and 0.1528 s (42% less), short of the half
-    asked. The codes of the two differ by up to 2 codes against the 1 code asked, at 0.7 and
-    0.9 V, where the two revisions also differ in their circuits. Both stand in ``speed`` in
-    ``signoff/pending``.
+    both at once under the same load. It compares ngspice's transient analysis time, which is
+    wall-clock time, so the two runs must share the same load. With a 200 ps step the time per
+    simulated ns fell from 0.591 to 0.345 s (42% less) under a heavy load. The run of 2026-12-22
+    at 21:08, with a 1 ns step and the machine lightly loaded, reads 0.2625 and 0.1528 s (42%
+    less), short of the half asked. The codes of the two differ by up to 2 codes against the
+    1 code asked, at 0.7 and 0.9 V, where the two revisions also differ in their circuits. Both
+    stand in ``speed`` in ``signoff/pending``.
 
 Integration settings of a whole-channel run (D3)
     The same slice on the working tree, eight settings at once on 2026-12-22 from 20:26 (one
@@ -339,14 +340,19 @@ Integration settings of a whole-channel run (D3)
     time points, and an idle clock period about 30 with the 1 ns step.
 
 Time of the whole of CI
-    CI ran in 3626 s on the landing of revision fe87e11. The sign-off of the channel takes almost
-    all of it. ``signoff run`` starts one job for each bench, corner and sample, at most one for
-    each core, in the order of the specification's rows, so the seven transfer jobs start first
-    and start-up and power last. By the single-corner runs of 2026-12-22 the whole-channel work
-    is about 350 CPU-minutes (transfer 7 x 28, start-up 3 x 2 x 12 to 22, power 30, vtc about
-    25), and a model of that queue on 8 cores gives 58 minutes, as measured. With the 1 ns step,
-    fast start-up segments of 2.25 us (a first code at 2 us and three fast conversions still fit)
-    and a power window of two conversions in place of four, the model gives about 50 minutes, and
-    at least 41 minutes even if no core ever waited. The 45 minutes asked are not reached, and
-    the case stays in ``speed`` in ``signoff/pending``.
+    ``bash .ci/run`` on a clean clone of revision 41d126b with an empty HOME, started on
+    2026-12-22 at 21:56, passed in 3440 s (3626 s at the landing of fe87e11, before the 1 ns
+    step, the shorter fast start-up segments and the two-conversion power window). The sign-off
+    of the channel took 3399 s of it. ``signoff run`` starts one job for each bench, corner and
+    sample, at most one for each core, in the order of the specification's rows, so the seven
+    transfer jobs start first and start-up and power last. The benches printed each deck's transient
+    analysis time, which is wall-clock time with about 15 ngspice runs sharing the 8 cores at
+    first. In minutes, fast and precise decks of transfer side by side: 12.5 and 21.8 (ss), 17.1
+    and 30.1 (tt), 20.1 and 36.8 (ff), and 16.1 to 17.0 and 28.7 to 29.9 for the four mismatch
+    samples. The two start-up decks side by side: 11.6 and 11.5 (ss), 17.8 and 17.4 (tt), 22.4 and 22.1 (ff). Power:
+    26.4 (tt). The transfer jobs ended 21 to 36 minutes after the
+    start, and power, which starts only when a core frees, ended last. A cost slice of the fast
+    mode takes 5.5 ms a time point on the schematic blocks, run alone, and the transfer decks in
+    CI 9 to 13 ms, with the extracted blocks and the cores shared. The 45 minutes asked are not
+    reached, and the case stays in ``speed`` in ``signoff/pending``.
 

@@ -257,9 +257,10 @@ proc channel::simulate_together {folder jobs} {
         }
         dict set logs $name $text
 
-        # Report the CPU time of each run, the cost that a whole CI run adds up
+        # Report the time of each run, the cost that a whole CI run adds up.
+        # ngspice times its analysis by the wall clock, so runs that share a core read longer.
         if {[regexp {Transient analysis time = (\S+)} $text -> seconds] && [regexp {Transient timepoints = (\S+)} $text -> points]} {
-            say [format "ngspice %s: %.0f s of CPU, %d time points" $name $seconds $points]
+            say [format "ngspice %s: %.0f s of transient analysis, %d time points" $name $seconds $points]
         }
     }
     say [format "ngspice %s took %.0f s" [join [dict keys $logs] {, }] [expr {([clock milliseconds] - $started) / 1000.0}]]

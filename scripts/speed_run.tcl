@@ -67,7 +67,7 @@ foreach side {before after} {
     dict set results $side words [channel::words $text $samples 1.2]
 }
 set length [expr {1e9 * ([lindex $samples end] + 1e-9)}]
-puts [format "%-7s %10s %10s %10s %12s" side cpu_s points iterations cpu_s_per_ns]
+puts [format "%-7s %10s %10s %10s %12s" side analysis_s points iterations s_per_ns]
 foreach side {before after} {
     dict with results $side {
         puts [format "%-7s %10.1f %10d %10d %12.4f" $side $seconds $points $iterations [expr {$seconds / $length}]]

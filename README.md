@@ -42,11 +42,12 @@ The figures below come from runs made on 2026-12-22 on this circuit: `signoff si
 signoff/spotvolt.toml BENCH --corner C`, one bench at one corner, for transfer, vtc, noise and
 startup at tt, ss and ff and power at tt (all started between 21:10 and 21:16); ring from the
 runs at 14:43, whose circuit is unchanged; the mismatch samples of transfer from the run of
-`bash .ci/run` on a clean clone started at 17:55, on the first drawing of the detector; and the
-sign-off runs of the drawn blocks. Transfer, vtc and noise simulate the extracted VTC core, bias
-and detector (capacitance only) with the schematics of input_switch and tdc_ring; ring simulates
-the tdc_ring schematic; startup and transfer use the d_cosim control, and power the synthesised
-control on the kit's transistor-level cells. Each figure is the worst over the corners and supply
+`bash .ci/run` on a clean clone of revision 41d126b started at 21:56, which gave every other
+figure of the channel as the single-corner runs did; and the sign-off runs of the drawn blocks.
+Transfer, vtc and noise simulate the extracted VTC core, bias and detector (capacitance only)
+with the schematics of input_switch and tdc_ring; ring simulates the tdc_ring schematic; startup
+and transfer use the d_cosim control, and power the synthesised control on the kit's
+transistor-level cells. Each figure is the worst over the corners and supply
 ends that the row names and that were run. The noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
 
@@ -56,7 +57,7 @@ ngspice has no periodic noise analysis.
 | function: fast span | at least 100 codes | 132 | ss | extracted core | met |
 | monotonic_fast: least fast step | at least 1 code | 4 | ss | extracted core | met |
 | monotonic_precise: least precise step | at least 1 code | 16 | ss | extracted core | met |
-| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 4 and 22 | tt, sample 4 | extracted core, first detector drawing | met |
+| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 5 and 22 | tt, sample 4 | extracted core | met |
 | model_match | at most 0.5 %FS | no model yet | | | pending |
 | linearity_fast: vtc.inl_pct | at most 1 %FS | 0.146 | ss, 1.08 V | extracted core | met |
 | ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.88 | ss, 1.32 V | extracted core | met |
@@ -93,9 +94,9 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
   3500 um2 in the plan; area is reported, not bound.
 - The real-number model, the logic testbench, the OpenROAD flow and their rows and faults are not
   built yet.
-- The whole of CI takes about an hour on 8 cores (3626 s at the landing of revision fe87e11),
-  against the 45 minutes aimed at. The whole-channel runs (transfer at three corners and four
-  mismatch samples, start-up at three corners and power) set its time.
+- The whole of CI takes about an hour on 8 cores (3440 s on revision 41d126b), against the 45
+  minutes aimed at. The whole-channel runs (transfer at three corners and four mismatch
+  samples, start-up at three corners and power) set its time.
 
 ## Set-up
 
