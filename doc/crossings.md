@@ -8,14 +8,14 @@ Two make targets do this with `signoff sim`, and CI runs neither of them.
 
 ## Running
 
-| Command | What it runs | CPU time | Wall time |
-|---|---|---|---|
-| `make crossings` | vtc, ring and noise once at each of the five crossings below | about 20 min | 11 min |
-| `make mismatch` | vtc and ring on 8 mismatch samples at tt | about 20 min | 11 min |
+| Command | What it runs | Wall time |
+|---|---|---|
+| `make crossings` | vtc, ring and noise once at each of the five crossings below | 6 min |
+| `make mismatch` | vtc and ring on 8 mismatch samples at tt | 9 min |
 
 Both targets build the netlists and layouts first. Two ngspice runs go at once, and you can
-change that with `CROSSING_JOBS=N`. The times above were taken on 2026-12-22 with both targets
-and three single-corner vtc runs sharing the 8 cores.
+change that with `CROSSING_JOBS=N`. The times above were taken on 2026-12-22 at 22:59 with both
+targets running at once and nothing else on the 8 cores.
 
 The configurations are tests/crossings/crossings.toml and tests/crossings/mismatch.toml. They
 include tests/crossings/channel.toml, which holds the same library, drawn cells, options and
@@ -52,18 +52,18 @@ schematic", because part of each netlist is a schematic.
 ## Results
 
 The figures come from one run of `make crossings` and one of `make mismatch`, both started at
-17:42 on 2026-12-22, after the vtc testbench took the sink's trip instant from the channel's own
-detector (design failures). The circuit is the one committed with this file.
+22:59 on 2026-12-22 on the circuit of revision 41d126b, with the detector's mirrored second
+stage. The circuit is the one committed with this file.
 
 | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | ff_low_logic |
 |---|---|---|---|---|---|
-| noise.detector_mv | 0.2616 | 0.3821 | 0.3106 | 0.2994 | 0.3851 |
-| noise.fast_detector_mv | 0.2616 | 0.3821 | 0.3106 | 0.2994 | 0.3851 |
-| noise.fast_input_mv | 0.5244 | 0.5706 | 0.5375 | 0.5234 | 0.6171 |
+| noise.detector_mv | 0.2762 | 0.4039 | 0.3273 | 0.317 | 0.4074 |
+| noise.fast_detector_mv | 0.2762 | 0.4039 | 0.3273 | 0.317 | 0.4074 |
+| noise.fast_input_mv | 0.5318 | 0.5855 | 0.5474 | 0.5337 | 0.6312 |
 | noise.fast_ktc_mv | 0.0867 | 0.1194 | 0.1057 | 0.0945 | 0.1194 |
-| noise.fast_sink_mv | 0.4462 | 0.4067 | 0.4258 | 0.4187 | 0.4672 |
+| noise.fast_sink_mv | 0.4461 | 0.4067 | 0.4258 | 0.4187 | 0.4671 |
 | noise.fast_worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| noise.input_mv | 0.519 | 0.5671 | 0.5363 | 0.5205 | 0.6159 |
+| noise.input_mv | 0.5265 | 0.5821 | 0.5462 | 0.5308 | 0.6301 |
 | noise.ktc_mv | 0.0867 | 0.1194 | 0.1057 | 0.0945 | 0.1194 |
 | noise.sink_mv | 0.4398 | 0.4017 | 0.4243 | 0.4152 | 0.4656 |
 | noise.worst_input_v | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
@@ -72,17 +72,17 @@ detector (design failures). The circuit is the one committed with this file.
 | ring.hold_mv | 660.0 | 539.988 | 599.998 | 599.999 | 659.988 |
 | ring.rise_ps | 49.9221 | 50.9216 | 62.8552 | 42.334 | 37.1907 |
 | ring.step_ps | 50.5142 | 53.4568 | 63.5976 | 43.6242 | 38.9122 |
-| vtc.detector_input_ua | -1.9666 | -1.9766 | -2.1557 | -1.946 | -2.1379 |
+| vtc.detector_input_ua | -2.154 | -2.1076 | -2.3448 | -2.0875 | -2.3011 |
 | vtc.headroom_mv | 308.461 | 207.731 | 242.552 | 274.015 | 359.721 |
-| vtc.inl_pct | 0.1369 | 0.0663 | 0.1344 | 0.0671 | 0.058 |
-| vtc.logic_shift_pct | 0.0091 | 0.0 | 0.0 | 0.0 | 0.0 |
-| vtc.memory_pct | 0.0 | 0.011 | 0.0221 | 0.0272 | 0.0331 |
-| vtc.precise_detector_input_ua | -0.5646 | -0.5964 | -0.5971 | -0.5908 | -0.6579 |
-| vtc.precise_ramp_max_ns | 84.175 | 61.341 | 64.043 | 80.668 | 76.093 |
-| vtc.precise_sink_change_pct | 0.8897 | 2.176 | 0.9336 | 0.8885 | 1.133 |
-| vtc.ramp_max_ns | 21.87 | 16.233 | 17.027 | 20.917 | 19.716 |
-| vtc.ramp_zero_ns | 23.235 | 17.352 | 18.148 | 22.282 | 20.829 |
-| vtc.sink_change_pct | 0.7629 | 6.8348 | 0.1998 | 1.3881 | 2.3008 |
+| vtc.inl_pct | 0.1332 | 0.0738 | 0.1383 | 0.0778 | 0.0559 |
+| vtc.logic_shift_pct | 0.0182 | 0.0 | 0.0 | 0.0091 | 0.0 |
+| vtc.memory_pct | 0.0091 | 0.011 | 0.0221 | 0.0091 | 0.0 |
+| vtc.precise_detector_input_ua | -0.6215 | -0.6379 | -0.653 | -0.6236 | -0.6858 |
+| vtc.precise_ramp_max_ns | 84.132 | 61.31 | 64.0 | 80.632 | 76.059 |
+| vtc.precise_sink_change_pct | 0.8784 | 2.1584 | 0.9207 | 0.8818 | 1.1723 |
+| vtc.ramp_max_ns | 21.854 | 16.226 | 17.011 | 20.905 | 19.708 |
+| vtc.ramp_zero_ns | 23.219 | 17.346 | 18.131 | 22.272 | 20.82 |
+| vtc.sink_change_pct | 0.7456 | 6.7957 | 0.1791 | 1.37 | 2.28 |
 
 The noise figures are estimates from .noise. Every run finished. At ff_hot_low and
 ff_low_logic, VDDD is already 1.08 V, so the conversion with the phases at 1.08 V repeats the
@@ -95,14 +95,14 @@ The standard deviation is taken over the samples with n - 1.
 
 | Figure | Least | Greatest | Standard deviation |
 |---|---|---|---|
-| vtc.inl_pct | 0.0847 | 0.1127 | 0.01076 |
-| vtc.ramp_max_ns | 18.66 | 19.16 | 0.1706 |
-| vtc.headroom_mv | 252.8 | 262 | 2.726 |
-| vtc.memory_pct | 0 | 0.02 | 0.008348 |
-| vtc.sink_change_pct | 0.8599 | 0.9645 | 0.03509 |
-| vtc.precise_sink_change_pct | 0.8843 | 0.906 | 0.007647 |
-| vtc.logic_shift_pct | 0 | 0.0101 | 0.005176 |
-| ring.step_ps | 51.7 | 53.22 | 0.5593 |
+| vtc.inl_pct | 0.0843 | 0.1103 | 0.00995 |
+| vtc.ramp_max_ns | 18.62 | 19.06 | 0.1573 |
+| vtc.headroom_mv | 254.7 | 262.4 | 2.861 |
+| vtc.memory_pct | 0 | 0.0399 | 0.01456 |
+| vtc.sink_change_pct | 0.8624 | 0.9283 | 0.0211 |
+| vtc.precise_sink_change_pct | 0.8766 | 0.8936 | 0.005627 |
+| vtc.logic_shift_pct | 0 | 0.0101 | 0.005193 |
+| ring.step_ps | 51.70 | 53.22 | 0.5593 |
 | ring.divider_errors | 0 | 0 | not measured |
 
 Every sample gave 0 divider errors. signoff reports no standard deviation for a figure that is
@@ -119,15 +119,15 @@ ss, and it reads at least 207.7 mV at the crossings. These project rows are miss
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| sink_hold_fast | at most 1 % | 6.83 | ff_hot_low |
-| sink_hold_fast | at most 1 % | 2.30 | ff_low_logic |
-| sink_hold_fast | at most 1 % | 1.39 | ff_slow_passives |
-| sink_hold_precise | at most 1 % | 2.18 | ff_hot_low |
-| sink_hold_precise | at most 1 % | 1.13 | ff_low_logic |
+| sink_hold_fast | at most 1 % | 6.80 | ff_hot_low |
+| sink_hold_fast | at most 1 % | 2.28 | ff_low_logic |
+| sink_hold_fast | at most 1 % | 1.37 | ff_slow_passives |
+| sink_hold_precise | at most 1 % | 2.16 | ff_hot_low |
+| sink_hold_precise | at most 1 % | 1.17 | ff_low_logic |
 
 They stand in `signoff/pending` under the rows sink_hold_fast and sink_hold_precise, which miss
-at the sign-off corners too. The fast sink holds within 0.77 % at ss_cold_high and within 0.97 %
-in every mismatch sample, and the precise sink within 0.91 % in every sample.
+at the sign-off corners too. The fast sink holds within 0.75 % at ss_cold_high and within 0.93 %
+in every mismatch sample, and the precise sink within 0.90 % in every sample.
 
 ## Not run
 
