@@ -205,7 +205,7 @@ proc channel::deck {title options} {
     foreach line [dict get $options probes] {
         lappend lines $line
     }
-    lappend lines "rusage trantime tranpoints" ".endc" ".end"
+    lappend lines "rusage trantime tranpoints traniter" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -38,7 +38,7 @@ foreach side {before after} root [list $tree $top] method [list $before_method $
     set options [dict create header [file join $run header.spice] netlist [file join $run cells.spice] \
         control cosim stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples saves "" \
-        method $method max_step $step probes [list "rusage trantime tranpoints traniter"]]
+        method $method max_step $step probes {}]
     set text [channel::deck "spotvolt cost slice, $side, method $method, largest step $step" $options]
     set handle [open [file join $run slice.sp] w]
     puts $handle $text
