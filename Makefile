@@ -3,7 +3,10 @@
 CELLS := input_switch vtc_core bias detector tdc_ring
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# Two jobs more than cores: transfer's seven jobs take the first slots for about 20 minutes,
+# and the extra slots clear the short block benches, so that start-up, the longest job
+# after them, starts beside transfer instead of after it
+JOBS ?= $(shell expr $$(nproc) + 2)
 export PDK ?= ihp-sg13g2
 
 .PHONY: all netlist demo capture-run speed-run test test-measure signoff clean
@@ -35,6 +38,7 @@ test: netlist rtl synth test-measure test-rtl signoff
 
 test-measure:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_merge.tcl
 
 signoff: netlist rtl synth
 	@for config in $(CONFIGS); do \

@@ -8,10 +8,12 @@ dict with corner {}
 # The longest ramp is the most sensitive to an unsettled sink
 set input 0.1
 set release 20e-9
-set enable 203.1e-9
+# EN rises between clock edges, about eight cycles after the control starts
+set enable 103.1e-9
 # Each segment must hold a first valid code at the row's 2 us and the three
-# conversions that confirm it (0.6 us precise, 0.15 us fast), with a little to spare
-set segment [dict create 0 2.25e-6 1 2.7e-6]
+# conversions that confirm it (0.6 us precise, 0.15 us fast), with four clock
+# cycles to spare, because every simulated nanosecond counts in CI
+set segment [dict create 0 2.175e-6 1 2.625e-6]
 
 # Deck of one start-up sequence, which writes its words on the clock grid
 proc sequence {name mode changes stop} {

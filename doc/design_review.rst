@@ -245,6 +245,56 @@ freezes swept across a P0 edge. The ss and ff figures of that review were worked
        period.
      - flow.slack_slow_ns and slack_fast_ns, pending until the flow is built
 
+Cost of the whole of CI
+-----------------------
+
+Found while measuring where the time of a whole CI run goes, on the circuit of revision 8b9a754.
+The runs that cover each case are recorded below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Magic extracts every unit that the layout draws for matching as a device of its own: 68
+       MOSFET units in the bias (four of them dummies with every terminal on VSS), 36 in the VTC
+       core. PSP evaluates each of them at every time point, so the extracted channel evaluated
+       55 more devices a point than its circuit has.
+     - moderate
+     - ``make merged`` writes each drawn block's extraction with the units that share model,
+       size, gate, body and both ends (in either order) as one device of m units, with the
+       units' mean junction areas, and drops the shorted dummies (``scripts/merge_parallel.tcl``).
+       The kit scales each device's threshold and mobility mismatch by 1/sqrt(m w l), so a
+       merged device draws the spread of its units together. The channel's configuration
+       names these netlists as the drawn blocks' extractions; signoff matches each against the
+       schematic. The blocks' own configurations keep Magic's netlist.
+     - ``tests/test_merge.tcl``; the slice and transfer runs below
+   * - E2
+     - The power testbench ran the synthesised control (3870 transistors) for 0.6 us, 26
+       minutes in the last CI run, and it starts last. Its window, conversions 9 and 10, fell
+       while the sink was still settling, so its analog figure was neither settled nor bounded.
+     - moderate
+     - Two runs at once. The synthesised control runs to the end of conversion 3 (0.25 us), and
+       every supply is read over conversions 2 and 3, where the ramps run as long as the control
+       allows, so the logic's figure bounds the ring and counter activity from above. A d_cosim
+       run of the same circuit to conversion 21 moves the analog figure to the settled sink by
+       its analog supply over conversions 20 and 21 less that over 2 and 3. The testbench fails
+       if the two controls do not keep TIN high alike over conversions 2 and 3 (within 1%).
+     - power at tt (run below)
+   * - E3
+     - The codes of a whole-channel run carry integration error at the default reltol of 1e-3:
+       the same fast slice at reltol 1e-4 reads 3 to 4 codes lower at every input.
+     - minor
+     - None for now: at reltol 1e-4 the slice took 2.2 times as long. The steps between
+       neighbouring inputs, which the monotonic rows take, changed by up to 2 codes. Rows that
+       compare codes between runs (model_match, when built) must allow for it.
+     - slice runs below
+
 Runs recorded here
 ------------------
 
@@ -338,6 +388,28 @@ Integration settings of a whole-channel run (D3)
     the ring phases off d_cosim saves none, so the events of the bridges do not set the cost. The
     channel now integrates with a 1 ns largest step. In fast mode a ring edge takes about three
     time points, and an idle clock period about 30 with the 1 ns step.
+
+Merged units of the drawn blocks (E1, E3)
+    A 2 us fast-mode slice of the transfer deck at tt (d_cosim control, the extracted blocks of
+    the CI run of 41d126b, 0 V then the first twelve inputs), once with Magic's netlists and once
+    with the merged ones, both at once on 2026-12-23 from 00:13: 345 s and 53,478 time points
+    against 278 s and 54,271 (19% less time), codes within 2. The same pair at reltol 1e-4 (from
+    00:22, 2.2 times as long) agrees within 1 code at every input, so the 2 codes are
+    integration error, not a change of circuit; at reltol 1e-4 the codes lie 2 to 4 codes below
+    those at 1e-3 (E3). The whole transfer bench at tt on the merged netlists (``signoff sim``,
+    2026-12-23 from 00:24, with five to seven ngspice runs on the 8 cores) read every code of
+    both modes within 1 code of the CI run of 41d126b, with the same spans and least steps within
+    1 code; its fast deck took 396 s for 78,994 time points and its precise deck 998 s for
+    188,206.
+
+Power in two runs (E2)
+    ``signoff sim signoff/spotvolt.toml power --corner tt`` on 2026-12-23 from 00:25: the
+    synthesised-control run took 608 s of transient analysis for 4,090 time points (0.25 us), the
+    d_cosim run 212 s, 627 s for the job. TIN was high for 49.2% of conversions 2 and 3 in both
+    runs and for 37.0% of the settled conversions 20 and 21. Analog 0.3236 mW (of which +0.047 mW
+    moves it to the settled sink), logic 0.3589 mW, total 0.6826 mW against 0.6733 mW with the
+    former window (conversions 9 and 10, which ran 26 minutes in CI). The logic reads higher
+    because its ring runs longer in conversions 2 and 3.
 
 Time of the whole of CI
     ``bash .ci/run`` on a clean clone of revision 41d126b with an empty HOME, started on

@@ -6,7 +6,7 @@ CROSSING_JOBS ?= 2
 .PHONY: crossings mismatch
 
 # Run vtc, ring and noise at the crossings, outside CI
-crossings: netlist layout
+crossings: netlist layout merged
 	@echo "crossings: vtc, ring and noise at five crossings, $(CROSSING_JOBS) runs at once"
 	@signoff sim tests/crossings/crossings.toml vtc ring noise -j $(CROSSING_JOBS) \
 	    --out $(CROSSINGS)/corners; status=$$?; \
@@ -15,7 +15,7 @@ crossings: netlist layout
 	exit $$status
 
 # Run vtc and ring on 8 mismatch samples at tt, outside CI
-mismatch: netlist layout
+mismatch: netlist layout merged
 	@echo "mismatch: vtc and ring on 8 samples at tt, $(CROSSING_JOBS) runs at once"
 	@signoff sim tests/crossings/mismatch.toml vtc ring -j $(CROSSING_JOBS) \
 	    --out $(CROSSINGS)/mismatch; status=$$?; \

@@ -7,12 +7,26 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 PYTHON_EXE ?= python3
 PROOF := build/layout/pwell_proof
 
-.PHONY: layout pwell-proof
+.PHONY: layout merged pwell-proof
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# Sign off drawn blocks on their current layout
-signoff: layout
+# Sign off drawn blocks on their current layout; the channel simulates their
+# extraction with its parallel units merged
+signoff: layout merged
+
+merged: $(DRAWN:%=build/merged/%.spice)
+
+# Magic's extraction of a drawn block, as signoff makes it for the block's own configuration
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+# The same netlist with each set of parallel units as one device of m units
+build/merged/%.spice: build/extracted/%.spice scripts/merge_parallel.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/merge_parallel.tcl $< $@
 
 # Draw a block with Magic
 build/layout/%.gds: layout/%.tcl

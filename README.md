@@ -44,10 +44,12 @@ startup at tt, ss and ff and power at tt (all started between 21:10 and 21:16); 
 runs at 14:43, whose circuit is unchanged; the mismatch samples of transfer from the run of
 `bash .ci/run` on a clean clone of revision 41d126b started at 21:56, which gave every other
 figure of the channel as the single-corner runs did; and the sign-off runs of the drawn blocks.
-Transfer, vtc and noise simulate the extracted VTC core, bias and detector (capacitance only)
-with the schematics of input_switch and tdc_ring; ring simulates the tdc_ring schematic; startup
-and transfer use the d_cosim control, and power the synthesised control on the kit's
-transistor-level cells. Each figure is the worst over the corners and supply
+Transfer, vtc, noise, startup and power simulate the extracted VTC core, bias and detector
+(capacitance only, with the units drawn for matching merged into one device each) with the
+schematics of input_switch and tdc_ring; ring simulates the tdc_ring schematic. Startup and
+transfer use the d_cosim control. Power reads every supply with the synthesised control on the
+kit's transistor-level cells over conversions 2 and 3 after reset, where the ramps and the ring
+run longest, and a d_cosim run of the same circuit moves the analog part to the settled sink. Each figure is the worst over the corners and supply
 ends that the row names and that were run. The noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
 
@@ -111,6 +113,7 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make` | netlists the schematics, compiles and synthesises the control, and converts a short input staircase at the typical corner, printing the codes |
 | `make test` | runs the measurement and control tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the VTC core, the bias and the detector in Magic into build/layout/ |
+| `make merged` | extracts the drawn blocks with `signoff extract` and writes them with their parallel units merged (build/merged/), the netlists that the channel's rows simulate |
 | `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the synthesised control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
 | `make speed-run` | times the same whole-channel slice on this circuit and on an earlier revision (outside CI) |
 | `make crossings` | runs vtc, ring and noise at five corner crossings (outside CI, doc/crossings.md) |

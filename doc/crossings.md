@@ -13,9 +13,9 @@ Two make targets do this with `signoff sim`, and CI runs neither of them.
 | `make crossings` | vtc, ring and noise once at each of the five crossings below | 6 min |
 | `make mismatch` | vtc and ring on 8 mismatch samples at tt | 9 min |
 
-Both targets build the netlists and layouts first. Two ngspice runs go at once, and you can
-change that with `CROSSING_JOBS=N`. The times above were taken on 2026-12-22 at 22:59 with both
-targets running at once and nothing else on the 8 cores.
+Both targets build the netlists, layouts and merged extractions first. Two ngspice runs go at
+once, and you can change that with `CROSSING_JOBS=N`. The times above were taken on 2026-12-22
+at 22:59 with both targets running at once and nothing else on the 8 cores.
 
 The configurations are tests/crossings/crossings.toml and tests/crossings/mismatch.toml. They
 include tests/crossings/channel.toml, which holds the same library, drawn cells, options and
@@ -45,15 +45,18 @@ The HBT corner follows the passives, but the channel contains no HBT.
 ## Netlists
 
 The vtc and noise testbenches simulate the extracted layouts of vtc_core, bias and detector
-(capacitance only, from Magic) with the schematic of input_switch. The ring testbench simulates
+(capacitance only, from Magic, with the units drawn for matching merged into one device each by
+`make merged`) with the schematic of input_switch. The ring testbench simulates
 the tdc_ring schematic with the PDK's standard cells. signoff labels every row "measured on the
 schematic", because part of each netlist is a schematic.
 
 ## Results
 
 The figures come from one run of `make crossings` and one of `make mismatch`, both started at
-22:59 on 2026-12-22 on the circuit of revision 41d126b, with the detector's mirrored second
-stage. The circuit is the one committed with this file.
+01:16 on 2026-12-23 on the circuit committed with this file, with the drawn blocks' parallel
+units merged. The crossings run of 22:59 on 2026-12-22, on Magic's netlists, read the same
+noise and ring figures and vtc figures within 0.03 %FS, 0.01 ns and 0.01 % of these. The merged
+devices draw their mismatch as one device each, so the samples below differ from that run's.
 
 | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | ff_low_logic |
 |---|---|---|---|---|---|
@@ -72,17 +75,17 @@ stage. The circuit is the one committed with this file.
 | ring.hold_mv | 660.0 | 539.988 | 599.998 | 599.999 | 659.988 |
 | ring.rise_ps | 49.9221 | 50.9216 | 62.8552 | 42.334 | 37.1907 |
 | ring.step_ps | 50.5142 | 53.4568 | 63.5976 | 43.6242 | 38.9122 |
-| vtc.detector_input_ua | -2.154 | -2.1076 | -2.3448 | -2.0875 | -2.3011 |
+| vtc.detector_input_ua | -2.1678 | -2.1068 | -2.344 | -2.0987 | -2.3003 |
 | vtc.headroom_mv | 308.461 | 207.731 | 242.552 | 274.015 | 359.721 |
-| vtc.inl_pct | 0.1332 | 0.0738 | 0.1383 | 0.0778 | 0.0559 |
-| vtc.logic_shift_pct | 0.0182 | 0.0 | 0.0 | 0.0091 | 0.0 |
-| vtc.memory_pct | 0.0091 | 0.011 | 0.0221 | 0.0091 | 0.0 |
-| vtc.precise_detector_input_ua | -0.6215 | -0.6379 | -0.653 | -0.6236 | -0.6858 |
-| vtc.precise_ramp_max_ns | 84.132 | 61.31 | 64.0 | 80.632 | 76.059 |
-| vtc.precise_sink_change_pct | 0.8784 | 2.1584 | 0.9207 | 0.8818 | 1.1723 |
-| vtc.ramp_max_ns | 21.854 | 16.226 | 17.011 | 20.905 | 19.708 |
-| vtc.ramp_zero_ns | 23.219 | 17.346 | 18.131 | 22.272 | 20.82 |
-| vtc.sink_change_pct | 0.7456 | 6.7957 | 0.1791 | 1.37 | 2.28 |
+| vtc.inl_pct | 0.1348 | 0.0747 | 0.1454 | 0.071 | 0.0626 |
+| vtc.logic_shift_pct | 0.0091 | 0.0 | 0.0 | 0.0 | 0.0 |
+| vtc.memory_pct | 0.0 | 0.011 | 0.0443 | 0.0272 | 0.0221 |
+| vtc.precise_detector_input_ua | -0.6121 | -0.6377 | -0.652 | -0.623 | -0.6855 |
+| vtc.precise_ramp_max_ns | 84.13 | 61.31 | 64.002 | 80.633 | 76.059 |
+| vtc.precise_sink_change_pct | 0.8804 | 2.1584 | 0.9207 | 0.8818 | 1.1718 |
+| vtc.ramp_max_ns | 21.855 | 16.227 | 17.012 | 20.907 | 19.708 |
+| vtc.ramp_zero_ns | 23.22 | 17.346 | 18.134 | 22.273 | 20.82 |
+| vtc.sink_change_pct | 0.7471 | 6.8 | 0.1737 | 1.3734 | 2.2798 |
 
 The noise figures are estimates from .noise. Every run finished. At ff_hot_low and
 ff_low_logic, VDDD is already 1.08 V, so the conversion with the phases at 1.08 V repeats the
@@ -95,13 +98,13 @@ The standard deviation is taken over the samples with n - 1.
 
 | Figure | Least | Greatest | Standard deviation |
 |---|---|---|---|
-| vtc.inl_pct | 0.0843 | 0.1103 | 0.00995 |
-| vtc.ramp_max_ns | 18.62 | 19.06 | 0.1573 |
-| vtc.headroom_mv | 254.7 | 262.4 | 2.861 |
-| vtc.memory_pct | 0 | 0.0399 | 0.01456 |
-| vtc.sink_change_pct | 0.8624 | 0.9283 | 0.0211 |
-| vtc.precise_sink_change_pct | 0.8766 | 0.8936 | 0.005627 |
-| vtc.logic_shift_pct | 0 | 0.0101 | 0.005193 |
+| vtc.inl_pct | 0.0932 | 0.1201 | 0.00879 |
+| vtc.ramp_max_ns | 18.73 | 19.07 | 0.1210 |
+| vtc.headroom_mv | 252.6 | 262.8 | 3.015 |
+| vtc.memory_pct | 0 | 0.0198 | 0.00633 |
+| vtc.sink_change_pct | 0.8826 | 0.9840 | 0.0327 |
+| vtc.precise_sink_change_pct | 0.8780 | 0.9010 | 0.00737 |
+| vtc.logic_shift_pct | 0 | 0.0303 | 0.01135 |
 | ring.step_ps | 51.70 | 53.22 | 0.5593 |
 | ring.divider_errors | 0 | 0 | not measured |
 
@@ -126,8 +129,8 @@ ss, and it reads at least 207.7 mV at the crossings. These project rows are miss
 | sink_hold_precise | at most 1 % | 1.17 | ff_low_logic |
 
 They stand in `signoff/pending` under the rows sink_hold_fast and sink_hold_precise, which miss
-at the sign-off corners too. The fast sink holds within 0.75 % at ss_cold_high and within 0.93 %
-in every mismatch sample, and the precise sink within 0.90 % in every sample.
+at the sign-off corners too. The fast sink holds within 0.75 % at ss_cold_high and within 0.99 %
+in every mismatch sample, and the precise sink within 0.91 % in every sample.
 
 ## Not run
 

@@ -172,5 +172,28 @@ The power testbench averaged conversions 9 to 12 after reset as if the bias curr
 1% there. A d_cosim run of the same sequence at tt shows ramps of 21.2 to 18.9 ns in those
 conversions against 17.8 ns once settled after about 20 conversions, with about 3% more analog
 supply current. The ring runs longer and the sink draws more, so the figure errs high. The window
-stays early, because every simulated nanosecond of the synthesised control costs seconds, and the
-testbench now says so.
+stayed early, because every simulated nanosecond of the synthesised control costs seconds, and the
+testbench said so.
+
+Fix: the testbench now makes two runs at once. The synthesised control runs only to the end of
+conversion 3, and every supply is read over conversions 2 and 3, where the sink is still starting
+and the ramps run as long as the control allows, so the logic's figure bounds the ring's and the
+counter's work from above. A d_cosim run of the same circuit to conversion 21 gives the change of
+the analog supply from conversions 2 and 3 to the settled conversions 20 and 21, which moves the
+analog figure to the settled sink (+47 uW at tt; run of 2026-12-23 at 00:36).
+
+## Shared gating devices in the ring were taken back
+
+To take 16 devices off every time point of a whole-channel run, the five stages of tdc_ring were
+given one gating pfet, one gating nfet and one pair of keeper enables instead of one each. A fast
+slice at tt (2 us, d_cosim control, merged extraction) with the shared pair twice a stage's width
+took 9% less time than the same slice beside it, but read 41 to 52 codes lower. With the pair one
+stage's width the codes moved by 10, the ring step at ss and -20 C grew from 82.7 to 88.6 ps, and
+at ff and 105 C the ring no longer held its reset state: with the ring stopped, stage 0's input
+pfet joins the shared pull-up node to n0, which its reset nfet holds low, and stages 1 and 3,
+whose reset pfets hold them high, drain into the same node through their own input pfets (ring
+bench, 2026-12-23 at 00:56). Sharing the keeper enables alone slowed the ring by about 7% at tt,
+through the floating shared node. Per-stage gating devices keep those paths
+apart. The change was taken back, and the ring keeps one gating pair and one keeper enable pair a
+stage.
+
