@@ -412,19 +412,21 @@ Power in two runs (E2)
     because its ring runs longer in conversions 2 and 3.
 
 Time of the whole of CI
-    ``bash .ci/run`` on a clean clone of revision 41d126b with an empty HOME, started on
-    2026-12-22 at 21:56, passed in 3440 s (3626 s at the landing of fe87e11, before the 1 ns
-    step, the shorter fast start-up segments and the two-conversion power window). The sign-off
-    of the channel took 3399 s of it. ``signoff run`` starts one job for each bench, corner and
-    sample, at most one for each core, in the order of the specification's rows, so the seven
-    transfer jobs start first and start-up and power last. The benches printed each deck's transient
-    analysis time, which is wall-clock time with about 15 ngspice runs sharing the 8 cores at
-    first. In minutes, fast and precise decks of transfer side by side: 12.5 and 21.8 (ss), 17.1
-    and 30.1 (tt), 20.1 and 36.8 (ff), and 16.1 to 17.0 and 28.7 to 29.9 for the four mismatch
-    samples. The two start-up decks side by side: 11.6 and 11.5 (ss), 17.8 and 17.4 (tt), 22.4 and 22.1 (ff). Power:
-    26.4 (tt). The transfer jobs ended 21 to 36 minutes after the
-    start, and power, which starts only when a core frees, ended last. A cost slice of the fast
-    mode takes 5.5 ms a time point on the schematic blocks, run alone, and the transfer decks in
-    CI 9 to 13 ms, with the extracted blocks and the cores shared. The 45 minutes asked are not
-    reached, and the case stays in ``speed`` in ``signoff/pending``.
-
+    ``bash .ci/run`` on a clean clone of revision 235897d with an empty HOME, started on
+    2026-12-23 at 01:32, passed in 2305 s (38.4 minutes; 280 minutes of user CPU time and 2 of
+    system time, read by ``time``). The revision before, 41d126b, took 3440 s on 2026-12-22. The
+    channel's sign-off took 2263 s of it. ``signoff run`` queues one job for each bench, corner and
+    sample in the order of the specification's rows, so transfer comes first and start-up and
+    power last, and ``make test`` now gives it two jobs more than cores: the extra slots clear
+    the short vtc, noise and ring jobs within 12 minutes, and start-up then starts beside
+    transfer. Transient analysis time of each deck (wall-clock, with 13 to 17 ngspice runs on
+    the 8 cores for the first half hour), in seconds, fast and precise decks of transfer: 651
+    and 1318 (ss), 964 and 1903 (tt), 1207 and 2259 (ff), 944 to 1009 and 1863 to 1989 for the
+    four mismatch samples; the two start-up decks: 1003 and 988 (ss), 1298 and 1294 (tt), 1522
+    and 1516 (ff); power: 816 (synthesised control) and 391 (d_cosim). The jobs ended, counted
+    from the start of the channel's sign-off: transfer 22 (ss), 31 to 33 (tt and samples) and
+    38 minutes (ff), start-up 29 (ss), 34 (tt) and 37 minutes (ff), power 36 minutes. Against
+    the run of 41d126b this comes from the merged units (E1), the power testbench (E2), start-up
+    sequences 0.25 us shorter (EN 100 ns earlier, and four clock cycles to spare after the three
+    confirming conversions instead of 0.1 us) and the two extra jobs. The 45 minutes asked are
+    met, the 30 aimed at are not.

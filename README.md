@@ -38,20 +38,18 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 ## Results
 
-The figures below come from runs made on 2026-12-22 on this circuit: `signoff sim
-signoff/spotvolt.toml BENCH --corner C`, one bench at one corner, for transfer, vtc, noise and
-startup at tt, ss and ff and power at tt (all started between 21:10 and 21:16); ring from the
-runs at 14:43, whose circuit is unchanged; the mismatch samples of transfer from the run of
-`bash .ci/run` on a clean clone of revision 41d126b started at 21:56, which gave every other
-figure of the channel as the single-corner runs did; and the sign-off runs of the drawn blocks.
-Transfer, vtc, noise, startup and power simulate the extracted VTC core, bias and detector
-(capacitance only, with the units drawn for matching merged into one device each) with the
-schematics of input_switch and tdc_ring; ring simulates the tdc_ring schematic. Startup and
-transfer use the d_cosim control. Power reads every supply with the synthesised control on the
-kit's transistor-level cells over conversions 2 and 3 after reset, where the ramps and the ring
-run longest, and a d_cosim run of the same circuit moves the analog part to the settled sink. Each figure is the worst over the corners and supply
-ends that the row names and that were run. The noise figures are estimates from .noise, because
-ngspice has no periodic noise analysis.
+The figures below come from the run of `bash .ci/run` on a clean clone of revision 235897d with
+an empty HOME, started on 2026-12-23 at 01:32 (38 minutes), which ran transfer, vtc, noise, ring
+and startup at tt, ss and ff, the four mismatch samples of transfer and power at tt, and the
+sign-off runs of the drawn blocks. Transfer, vtc, noise, startup and power simulate the
+extracted VTC core, bias and detector (capacitance only, with the units drawn for matching
+merged into one device each) with the schematics of input_switch and tdc_ring; ring simulates
+the tdc_ring schematic. Startup and transfer use the d_cosim control. Power reads every supply
+with the synthesised control on the kit's transistor-level cells over conversions 2 and 3 after
+reset, where the ramps and the ring run longest, and a d_cosim run of the same circuit moves the
+analog part to the settled sink. Each figure is the worst over the corners and supply ends that
+the row names and that were run. The noise figures are estimates from .noise, because ngspice
+has no periodic noise analysis.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
@@ -59,25 +57,25 @@ ngspice has no periodic noise analysis.
 | function: fast span | at least 100 codes | 132 | ss | extracted core | met |
 | monotonic_fast: least fast step | at least 1 code | 4 | ss | extracted core | met |
 | monotonic_precise: least precise step | at least 1 code | 16 | ss | extracted core | met |
-| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 5 and 22 | tt, sample 4 | extracted core | met |
+| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 6 and 24 | tt, every sample | extracted core | met |
 | model_match | at most 0.5 %FS | no model yet | | | pending |
-| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.146 | ss, 1.08 V | extracted core | met |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.163 | ss, 1.08 V | extracted core | met |
 | ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.88 | ss, 1.32 V | extracted core | met |
 | trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | extracted core | met |
 | noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.630 | ff | extracted core | met |
 | ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
 | first_code_enable: startup.enable_us | at most 2 us | 1.76 | ff, precise mode | extracted core | met |
-| first_code_mode: startup.mode_us | at most 2 us | 1.36 | tt, ss, ff | extracted core | met |
-| power_fast: power.total_mw | at most 0.75 mW | 0.673 | tt, 0.1 V | extracted core, synthesised control | met |
+| first_code_mode: startup.mode_us | at most 2 us | 1.38 | tt, ss, ff | extracted core | met |
+| power_fast: power.total_mw | at most 0.75 mW | 0.683 | tt, 0.1 V | extracted core, synthesised control, d_cosim settling run | met |
 | sndr_precise, sndr_fast, and their stretch rows | at least 48 and 40 dB | no model yet | | | pending |
 | offset, gain error and supply sensitivity | reported | no model yet | | | pending |
 | logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
 | flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
 | area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 330 um2 | | drawn layout | reported |
-| ramp_memory (project row) | at most 1 %FS | 0.020 | tt, 1.32 V | extracted core | met |
+| ramp_memory (project row) | at most 1 %FS | 0.020 | tt, 1.08 and 1.32 V | extracted core | met |
 | sink_hold_fast (project row) | at most 1 % | 6.81 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
 | sink_hold_precise (project row) | at most 1 % | 2.16 | ff, 1.08 V | extracted core | missed at ff, pending |
-| logic_supply (project row) | at most 0.1 %FS | 0.020 | tt, 1.08 and 1.32 V | extracted core | met |
+| logic_supply (project row) | at most 0.1 %FS | 0.030 | tt, 1.32 V | extracted core | met |
 | ring_dividers (project row) | 0 edges | 0 | every corner, -20 and 105 C | schematic | met |
 | bias_flat (bias) | at most 1.5 % | 0.981 | ff | extracted bias | met, SIGNOFF PASS |
 | detector_delay (detector) | at most 1 ns | 0.952 | ss | extracted detector | met, SIGNOFF PASS |
@@ -96,9 +94,9 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
   3500 um2 in the plan; area is reported, not bound.
 - The real-number model, the logic testbench, the OpenROAD flow and their rows and faults are not
   built yet.
-- The whole of CI takes about an hour on 8 cores (3440 s on revision 41d126b), against the 45
-  minutes aimed at. The whole-channel runs (transfer at three corners and four mismatch
-  samples, start-up at three corners and power) set its time.
+- The whole of CI takes 38 minutes on 8 cores (2305 s on revision 235897d), within the 45
+  minutes asked but above the 30 aimed at. The whole-channel runs (transfer at three corners and
+  four mismatch samples, start-up at three corners and power) set its time.
 
 ## Set-up
 
