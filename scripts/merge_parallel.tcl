@@ -5,6 +5,8 @@
 # The kit scales a device's threshold and mobility mismatch by 1/sqrt(m w l), so one
 # device of m units draws the spread of its units together.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval merge_parallel {}
 
 proc merge_parallel::fail {text} {
@@ -54,11 +56,7 @@ proc merge_parallel::value {text} {
 }
 
 proc merge_parallel::merge {in out} {
-    if {![file isfile $in] || [catch {open $in} handle]} {
-        fail "cannot read $in"
-    }
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [measure::slurp $in] \n]
     if {[lsearch -regexp $lines {^\s*\.subckt\s}] < 0 || [lsearch -regexp $lines {^\s*\.ends}] < 0} {
         fail "$in holds no subcircuit"
     }
@@ -72,7 +70,6 @@ proc merge_parallel::merge {in out} {
     # mismatch of their own) stay as they are.
     set kept {}
     set groups {}
-    set order {}
     set units 0
     set dummies 0
     foreach line $lines {
@@ -91,7 +88,6 @@ proc merge_parallel::merge {in out} {
         set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
         set key [list $model $g $b {*}$ends [value [dict get $params w]] [value [dict get $params l]] $ng]
         if {![dict exists $groups $key]} {
-            lappend order $key
             lappend kept "@$key"
         }
         dict lappend groups $key $device
@@ -138,7 +134,7 @@ proc merge_parallel::merge {in out} {
     puts -nonewline $handle [join $result \n]
     close $handle
     puts stderr [format "merge_parallel: %s: %d MOSFET units, %d shorted dummies dropped, %d devices written" \
-        [file tail $in] $units $dummies [llength $order]]
+        [file tail $in] $units $dummies [dict size $groups]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
