@@ -91,6 +91,31 @@ proc measure::span {inputs codes low high} {
     return [expr {[code_at $inputs $codes $high] - [code_at $inputs $codes $low]}]
 }
 
+# Worst difference of model codes from transistor codes over the inputs in a
+# range, in % of the transistor span there, and the input where it lies
+proc measure::model_error_pct {inputs codes model low high} {
+    paired $inputs $codes 2 "model error"
+    paired $inputs $model 2 "model error"
+    set span [expr {abs([span $inputs $codes $low $high])}]
+    if {$span == 0} {
+        error "model error: the transistor codes span nothing"
+    }
+    set worst -1
+    set where ""
+    foreach input $inputs code $codes predicted $model {
+        set input [number $input "an input"]
+        if {$input < $low - 1e-9 || $input > $high + 1e-9} {
+            continue
+        }
+        set difference [expr {abs([number $predicted "a model code"] - [number $code "a code"])}]
+        if {$difference > $worst} {
+            set worst $difference
+            set where $input
+        }
+    }
+    return [list [expr {100.0 * $worst / $span}] $where]
+}
+
 # Least-squares line through the points, as {slope intercept}
 proc measure::fit_line {xs ys} {
     paired $xs $ys 3 "line fit"

@@ -31,6 +31,20 @@ near "span" [measure::span {0.1 0.5 0.9} {100 250 400} 0.1 0.9] 300 0
 near "span falling" [measure::span {0.1 0.5 0.9} {400 250 100} 0.1 0.9] -300 0
 fails "span without the top input" {measure::span {0.1 0.5} {100 250} 0.1 0.9}
 
+puts "measure: model error"
+set inputs {0.0 0.1 0.5 0.9 1.2}
+lassign [measure::model_error_pct $inputs {4095 1000 1200 1400 0} {0 1003 1199 1400 4095} 0.1 0.9] pct where
+near "model error, worst low" $pct 0.75 1e-9
+near "model error, worst low, where" $where 0.1 1e-9
+lassign [measure::model_error_pct $inputs {4095 1000 1200 1400 0} {0 1001 1199 1396 4095} 0.1 0.9] pct where
+near "model error, worst high" $pct 1.0 1e-9
+near "model error, worst high, where" $where 0.9 1e-9
+lassign [measure::model_error_pct $inputs {0 1400 1200 1000 4095} {0 1400 1206 1000 0} 0.1 0.9] pct where
+near "model error on a falling transfer" $pct 1.5 1e-9
+fails "model error, flat transfer" {measure::model_error_pct {0.1 0.9} {5 5} {5 6} 0.1 0.9}
+fails "model error, missing model code" {measure::model_error_pct $inputs {4095 1000 1200 1400 0} {0 1003 1199 1400} 0.1 0.9}
+fails "model error, garbled model code" {measure::model_error_pct $inputs {4095 1000 1200 1400 0} {0 1003 1l99 1400 4095} 0.1 0.9}
+
 puts "measure: linearity"
 set xs {}
 set line {}
