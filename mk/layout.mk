@@ -7,7 +7,7 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 PYTHON_EXE ?= python3
 PROOF := build/layout/pwell_proof
 
-.PHONY: layout merged pwell-proof
+.PHONY: layout merged pwell-proof sink-probe test-probe
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -60,3 +60,15 @@ pwell-proof:
 	grep -q 'Final result: Circuits match uniquely' $(PROOF)_lvs.log
 	! grep -q 'Property errors' $(PROOF)_lvs.log
 	@echo "pwell-proof: PASS"
+
+# Operating point of every sink path device at the trip of the 0.1 V ramp, in
+# both modes, outside CI (make sink-probe PROBE_CORNER=ss PROBE_SUPPLY=1.08)
+PROBE_CORNER ?= ff
+PROBE_SUPPLY ?= 1.08
+PROBE_SOURCE ?= extracted
+
+sink-probe: test-probe netlist merged
+	tclsh scripts/sink_probe.tcl $(PROBE_CORNER) $(PROBE_SUPPLY) $(PROBE_SOURCE)
+
+test-probe:
+	tclsh tests/test_probe.tcl
