@@ -150,7 +150,7 @@ proc make_device {type w l fingers gate_side} {
 # Extents of the PCell resistors, whose implant and blocking layers Magic
 # reads but does not show in the bounding box
 set resistor_extents {
-    bias_rc {-0.2 -0.61 0.7 29.61}
+    bias_rc {-0.2 -0.61 0.7 40.61}
     bias_rf {-0.2 -0.61 1.38 12.7}
 }
 
@@ -207,7 +207,7 @@ foreach {name type w l fingers strip_nets gate_net} $devices {
     set made($name) [make_device $type $w $l $fingers [dict get $side_of $name]]
     set nets($name) [list $strip_nets $gate_net]
 }
-set made(mirror) [make_device nmos 3 4 1 bottom]
+set made(mirror) [make_device nmos 8 4 1 bottom]
 set made(cascode) [make_device nmos 8 0.5 1 top]
 
 proc width_of {name} {
@@ -346,7 +346,7 @@ foreach row $rows {
             box values ${cx}um ${y}um ${cx}um ${y}um
             getcell bias_rc 270 child 0 0 parent ${cx}um ${y}um
             identify RC
-            foreach head_y {-0.28 29.28} net {iref gate_ref} {
+            foreach head_y {-0.28 40.28} net {iref gate_ref} {
                 set hx [expr {$cx - $head_y}]
                 set hy [expr {$y + 0.25}]
                 paint_box via1 [expr {$hx - 0.1}] [expr {$hy - 0.1}] [expr {$hx + 0.1}] [expr {$hy + 0.1}]

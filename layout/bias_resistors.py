@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402, registers SG13_dev
 
 # Schematic sizes of RC and RF
 resistors = {
-    "bias_rc": {"w": "0.5u", "l": "29u", "b": 0},
+    "bias_rc": {"w": "0.5u", "l": "40u", "b": 0},
     "bias_rf": {"w": "0.5u", "l": "12u", "b": 1},
 }
 

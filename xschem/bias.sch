@@ -69,10 +69,10 @@ C {lab_pin.sym} -580 450 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 420 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {MODE buffer, high in precise mode} -490 410 0 0 0.22 0.22 {}
 T {Reference} 0 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l33 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -370 0 1 {name=l34 sig_type=std_logic lab=gate_ref}
-T {15 kOhm, lifts the cascode gate so the mirror drains sit near 0.3 V} 110 -410 0 0 0.22 0.22 {}
+T {about 21 kOhm, sets the mirror drains about 30 mV above their saturation voltage at ff and 105 C} 110 -410 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MRC w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=gate_ref}
@@ -80,13 +80,13 @@ C {lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -230 0 1 {name=l37 sig_type=std_logic lab=tail_ref}
 C {lab_pin.sym} 20 -260 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {reference cascode, as MC1, wide and short so it needs little drain voltage at the trip} 110 -270 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MRB w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MRB w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -150 0 1 {name=l39 sig_type=std_logic lab=tail_ref}
 C {lab_pin.sym} -20 -120 0 0 {name=l40 sig_type=std_logic lab=gate_ref}
 C {lab_pin.sym} 20 -90 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -120 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {reference unit, as MB1, long for low flicker noise} 110 -130 0 0 0.22 0.22 {}
+T {reference unit, as MB1} 110 -130 0 0 0.22 0.22 {}
 T {Power-down} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MPDI w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -203,14 +203,14 @@ C {lab_pin.sym} 20 1210 0 1 {name=l103 sig_type=std_logic lab=isink}
 C {lab_pin.sym} -20 1240 0 0 {name=l104 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1270 0 1 {name=l105 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 20 1240 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {cascodes of units 1 and 2, two fingers} 110 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=6u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+T {cascodes of units 1 and 2, two fingers, wide for a low saturation voltage} 110 1230 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MB1 w=16u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1350 0 1 {name=l107 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 1380 0 0 {name=l108 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 1410 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1380 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {units 1 and 2, two fingers} 110 1370 0 0 0.22 0.22 {}
+T {units 1 and 2, two fingers, long for low flicker noise and W/L 2 for a low saturation voltage} 110 1370 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1100 0 0 {name=MS3 w=6u l=0.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=1.44p ad=1.14p ps=10.88u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1070 0 1 {name=l119 sig_type=std_logic lab=isink}
@@ -231,16 +231,17 @@ C {lab_pin.sym} 580 1210 0 1 {name=l127 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 540 1240 0 0 {name=l128 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 580 1270 0 1 {name=l129 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 580 1240 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {cascodes of units 3 to 8, six fingers} 670 1230 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=18u l=4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=4.32p ad=3.42p ps=26.88u pd=20.28u
+T {cascodes of units 3 to 8, six fingers, sized as MC1} 670 1230 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1380 0 0 {name=MB3 w=48u l=4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 1350 0 1 {name=l131 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 540 1380 0 0 {name=l132 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 580 1410 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1380 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {units 3 to 8, six fingers} 670 1370 0 0 0.22 0.22 {}
+T {units 3 to 8, six fingers, sized as MB1} 670 1370 0 0 0.22 0.22 {}
 T {Units 1 and 2 always feed ISINK. Units 3 to 8 always run and are switched together above} 0 1460 0 0 0.22 0.22 {}
 T {their cascodes, to VDD in precise mode, so a MODE change leaves both gate lines alone.} 0 1485 0 0 0.22 0.22 {}
+T {The cascodes stay 0.5 um long, because longer ones couple more of the ramp into the cascode line and the tails than their gain returns.} 0 1510 0 0 0.22 0.22 {}
 T {Gate and cascode line capacitors} 2700 -520 0 0 0.3 0.3 {}
 T {The filter capacitor sets the kT/C noise of the mirror gate, which every unit passes at its gm/I, so it is four MOS gates of about 1 pF.} 2700 -480 0 0 0.22 0.22 {}
 T {The cascode line carries two more. Without them the falling ISINK pulls the line down through the cascode overlaps during every ramp. More would slow the start after EN, since IREF alone charges the line.} 2700 -455 0 0 0.22 0.22 {}
