@@ -9,6 +9,12 @@ spotvolt noise, sink at mid-ramp and detector at its trip
 * Front end in its ramp state: SIN open, SGND closed, PCH off, DCG on
 xswitch vin c2b sin sgnd vdd 0 input_switch
 xcore x c2b pch_b dcg tin isink vdd 0 vtc_core
+* The isolated p-well of MDCG and MDUM sits on ISINK and forms a junction with its
+* n-well ring and buried layer on VDD, 34 to 44 fF for the drawn well (the kit's
+* isolbox model, 1.0 to 0.1 V reverse bias, tt). The kit's Magic extraction rules
+* hold no such device, so neither the extraction nor LVS can carry it, and it
+* stands here at its largest.
+cisolbox isink vdd 44f
 xbias iref isink mode en vdd 0 bias
 xload x start_load stop_load tin_load vdd 0 detector
 vsupply vdd 0 {vdd}

@@ -46,6 +46,12 @@ rhold hold vin 1e12
 * Build the front end, with ammeters on the sink and the detector input
 xswitch vin c2b sin sgnd vdd vss input_switch
 xcore x c2b pch_b dcg tin isink_core vdd vss vtc_core
+* The isolated p-well of MDCG and MDUM sits on ISINK and forms a junction with its
+* n-well ring and buried layer on VDD, 34 to 44 fF for the drawn well (the kit's
+* isolbox model, 1.0 to 0.1 V reverse bias, tt). The kit's Magic extraction rules
+* hold no such device, so neither the extraction nor LVS can carry it, and it
+* stands here at its largest.
+cisolbox isink_core vdd 44f
 vsink isink_core isink 0
 xbias iref isink mode en vdd vss bias
 vdetector x x_detector 0

@@ -189,6 +189,7 @@ proc probe::deck {mode header cells plan} {
         "vinput source 0 0.1" "rsource source vin 1k" \
         "xswitch vin c2b sin sgnd vdd vss input_switch" \
         "xcore x c2b pch_b dcg tin isink_core vdd vss vtc_core" \
+        "cisolbox isink_core vdd 44f" \
         "vsink isink_core isink 0" \
         "xbias iref isink mode en vdd vss bias" \
         "vdetector x x_detector 0" \
