@@ -29,6 +29,22 @@ proc via_stack {x y lower upper} {
     }
 }
 
+# Via arrays from one metal up to another, sized for a number of cuts in x
+# and y, so that the sink current never crosses a single cut. Magic cuts an
+# area into 0.19 um squares on a 0.41 um pitch; no area reaches 1.42 um on
+# both sides, where the wider spacing of large vias would apply.
+proc via_array {x y lower upper columns rows} {
+    set half_w [expr {0.1 + 0.205 * ($columns - 1)}]
+    set half_h [expr {0.1 + 0.205 * ($rows - 1)}]
+    for {set level $lower} {$level <= $upper} {incr level} {
+        paint_box metal$level [expr {$x - $half_w - 0.12}] [expr {$y - $half_h - 0.12}] \
+            [expr {$x + $half_w + 0.12}] [expr {$y + $half_h + 0.12}]
+    }
+    for {set level $lower} {$level < $upper} {incr level} {
+        paint_box via$level [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    }
+}
+
 # Logic strip
 
 # Columns from left to right, a pmos over an nmos, as finger width, length,
@@ -336,15 +352,16 @@ set middle_y1 [expr {$plate / 2 - 1.5}]
 set middle_y2 [expr {$plate + $row_gap + $plate / 2 + 1.5}]
 paint_box metal6 [expr {$center_x - 1.5}] $middle_y1 [expr {$center_x + 1.5}] $middle_y2
 
-# Bring X down through a metal5 island in the row gap
+# Bring X down through a metal5 island in the row gap, with four TopVia1
+# cuts (0.42 um on a 0.84 um pitch, so a 1.46 um area holds two a side)
 set island_x1 [expr {$center_x - 1.4}]
 set island_x2 [expr {$center_x + 1.4}]
-paint_box metal5 $island_x1 $bar_y1 $island_x2 $bar_y2
-set topvia_x [expr {$center_x - 0.8}]
-paint_box via5 [expr {$topvia_x - 0.31}] [expr {$gap_y - 0.31}] [expr {$topvia_x + 0.31}] [expr {$gap_y + 0.31}]
-paint_box metal4 [expr {$center_x + 0.05}] [expr {$gap_y - 0.25}] [expr {$center_x + 1.15}] [expr {$gap_y + 0.25}]
-paint_box via4 [expr {$center_x + 0.8}] [expr {$gap_y - 0.1}] [expr {$center_x + 1.0}] [expr {$gap_y + 0.1}]
-set x_bus_via [expr {$center_x + 0.3}]
+paint_box metal5 $island_x1 [expr {$gap_y - 0.8}] $island_x2 [expr {$gap_y + 0.8}]
+set topvia_x [expr {$center_x - 0.42}]
+paint_box via5 [expr {$topvia_x - 0.73}] [expr {$gap_y - 0.73}] [expr {$topvia_x + 0.73}] [expr {$gap_y + 0.73}]
+paint_box metal4 [expr {$center_x - 0.5}] [expr {$gap_y - 0.8}] [expr {$center_x + 1.3}] [expr {$gap_y + 0.8}]
+paint_box via4 [expr {$center_x + 0.6}] [expr {$gap_y - 0.715}] [expr {$center_x + 1.21}] [expr {$gap_y + 0.715}]
+set x_bus_via [expr {$center_x - 0.1}]
 
 # Devices under the array
 
@@ -481,12 +498,12 @@ lift_columns [columns_of $mdcgp 1] [dict get $mdcgp top] $tap_y
 paint_box nwell [expr {$mdcgp_x - $mdcgp_well_half}] [expr {[dict get $mdcgp gate_y] - 0.1}] \
     [expr {$mdcgp_x + $mdcgp_well_half}] [expr {$tap_y + 0.75}]
 set mdcgp_well_x2 [expr {$mdcgp_x + $mdcgp_well_half}]
-via_stack $mdcgp_x $tap_via_y 1 3
+via_array $mdcgp_x $tap_via_y 1 3 4 1
 lappend x_drops $mdcgp_x $tap_via_y
 set outer [columns_of $mdcgp 0]
 strap $outer [lower_strap_y $mdcgp]
 set isink_start [lindex $outer end]
-paint_box via3 [expr {$isink_start - 0.1}] [expr {[lower_strap_y $mdcgp] - 0.1}] \
+paint_box via3 [expr {$isink_start - 0.92}] [expr {[lower_strap_y $mdcgp] - 0.1}] \
     [expr {$isink_start + 0.1}] [expr {[lower_strap_y $mdcgp] + 0.1}]
 drop_gate $mdcgp $mdcgp_x dcg_b
 
@@ -509,7 +526,8 @@ set inner [columns_of $mdcg 1]
 strap $inner [upper_strap_y $mdcg]
 lappend x_drops $mdcg_x [upper_strap_y $mdcg]
 set isink_tap_x [expr {$mdcg_x - 1.7}]
-via_stack $isink_tap_x $isink_y 1 4
+set isink_y [expr {$isink_y + 0.11}]
+via_array $isink_tap_x $isink_y 1 4 3 2
 drop_gate $mdcg $mdcg_x dcg_on
 drop_gate $mdum $mdum_x dcg_b
 
@@ -556,17 +574,18 @@ foreach net $outputs {
 }
 
 # Raise X from every device to its bus under the island
-foreach {x y} $x_drops {
-    paint_box metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$x_bus_y + 0.2}]
+# The drops of the two DCG switches carry the sink current and are wider
+foreach {x y} $x_drops half {0.15 0.3 0.3} {
+    paint_box metal3 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$x_bus_y + 0.5}]
 }
 set first_x [lindex $x_drops 0]
-paint_box metal3 [expr {$first_x - 0.15}] [expr {$x_bus_y - 0.2}] $edge_x2 [expr {$x_bus_y + 0.2}]
-paint_box via3 [expr {$x_bus_via - 0.1}] [expr {$gap_y - 0.1}] [expr {$x_bus_via + 0.1}] [expr {$gap_y + 0.1}]
+paint_box metal3 [expr {$first_x - 0.15}] [expr {$x_bus_y - 0.5}] $edge_x2 [expr {$x_bus_y + 0.5}]
+paint_box via3 [expr {$x_bus_via - 0.305}] [expr {$gap_y - 0.305}] [expr {$x_bus_via + 0.305}] [expr {$gap_y + 0.305}]
 
 # Join ISINK on metal4 and take it to the right edge
 set lower [lower_strap_y $mdcgp]
-paint_box metal4 [expr {$isink_start - 0.2}] [expr {$lower - 0.2}] [expr {$isink_start + 0.2}] [expr {$isink_y + 0.2}]
-paint_box metal4 [expr {$isink_start - 0.2}] [expr {$isink_y - 0.2}] $edge_x2 [expr {$isink_y + 0.2}]
+paint_box metal4 [expr {$isink_start - 1.0}] [expr {$lower - 0.2}] [expr {$isink_start + 0.2}] [expr {$isink_y + 0.4}]
+paint_box metal4 [expr {$isink_start - 1.0}] [expr {$isink_y - 0.4}] $edge_x2 [expr {$isink_y + 0.4}]
 
 # Feed VDD on a metal4 bus that meets the ring at both ends
 set vdd_bus_y [expr {$gap_y - 2.6}]

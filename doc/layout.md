@@ -28,6 +28,7 @@ corners. `make signoff` builds the layouts first.
 | `klayout -zz -rd cell=vtc_core -r layout/block_image.py` | renders the VTC core image | 4.2 s |
 | `signoff run signoff/bias.toml` | DRC, LVS, extraction and the flatness row of the bias at tt, ss and ff | 6 s |
 | `klayout -zz -rd cell=bias -r layout/block_image.py` | renders the bias image | 4 s |
+| `make sink-probe` | prints the operating point of every sink path device at the trip (below) | 12 s |
 
 ## Detector
 
@@ -134,10 +135,39 @@ form a strip like the detector's, whose output tracks run on under the switches 
 MPCH, MDCGP and the isolated p-well of MDCG and MDUM follow to the right. Each switch has its
 source and drain columns strapped on metal3 and a tap row above it. MPCH's n-well is tapped to
 VDD, MDCGP's n-well to X, and the p-well of MDCG and MDUM to ISINK. The p-well is built as in the
-isolated p-well proof below, with its n-well ring tied to VDD inside the block. X runs on a metal3
-bus under the island, ISINK on metal4 over the switches and VDD on a metal4 bus that meets the
-ring at both ends. The device sizes are those of the schematic. The schematic no longer holds
-the wire estimates on X and C2B (CWX, CWB and CWN), because LVS refuses ideal elements.
+isolated p-well proof below, with its n-well ring tied to VDD inside the block. X runs on a 1 um
+metal3 bus under the island, ISINK on a 0.8 um metal4 bus over the switches and VDD on a metal4
+bus that meets the ring at both ends. The device sizes are those of the schematic. The schematic
+no longer holds the wire estimates on X and C2B (CWX, CWB and CWN), because LVS refuses ideal
+elements.
+
+The sink current (80 uA in fast mode) runs from the top plates through TopMetal1, the island,
+the X bus and the drops of MDCG and MDCGP, and leaves through the ISINK bus. No via on that path
+is a single cut. The island holds four TopVia1 cuts, eight via4 cuts and four via3 cuts, the
+p-well tap of MDCG reaches the ISINK bus through six cuts on each of via1 to via3, MDCGP's n-well
+tap reaches its X drop through four, and MDCGP's ISINK strap reaches the bus through three via3
+cuts. The drops of the two switches are 0.6 um wide. The table gives the resistance from the
+TopVia1 cuts to the ISINK port through MDCG, without the devices, with the kit's typical values
+from its Magic extraction rules (metal3 and metal4 88 mOhm per square, via1 to via4 9 Ohm per
+cut, TopVia1 2.2 Ohm per cut). The extraction holds capacitance only, so dcg_drop does not see
+this resistance, and the drop at 80 uA must be added to the figures below.
+
+| Part | Before | Now |
+|---|---|---|
+| TopVia1 | 1 cut, 2.2 Ohm | 4 cuts, 0.55 Ohm |
+| via4 and via3 from the island to the X bus | 1 cut each, 18 Ohm | 8 and 4 cuts, 3.4 Ohm |
+| metal3 X bus to the MDCG drop | 0.4 um by 3.3 um, 0.73 Ohm | 1 um by 3.7 um, 0.33 Ohm |
+| metal3 drop of MDCG | 0.3 um by 8.0 um, 2.4 Ohm | 0.6 um by 8.0 um, 1.2 Ohm |
+| via1 to via3 from the p-well tap to the ISINK bus | 1 cut each, 27 Ohm | 6 cuts each, 4.5 Ohm |
+| metal4 ISINK bus to the port | 0.4 um by 29.9 um, 6.6 Ohm | 0.8 um by 29.9 um, 3.3 Ohm |
+| Total, and the drop at 80 uA | 57 Ohm, 4.6 mV | 13 Ohm, 1.1 mV |
+
+The isolated p-well of MDCG and MDUM forms a junction with its n-well ring and buried layer on
+VDD. The kit's isolbox model gives 34 to 44 fF for the drawn well, from 1.0 V to 0.1 V of
+reverse bias at tt. The kit's Magic extraction rules hold no such device, so neither the
+extraction nor LVS can carry it. It is placed as a 44 fF capacitor from ISINK to VDD beside the
+core in spice/spotvolt_analog.spice and in the front ends of the vtc and noise testbenches,
+which instantiate the core directly.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -154,21 +184,24 @@ at 0 V, and sweeps X from 0.45 V to VDD - 0.05 V. It prints the largest drop fro
 
 | Corner | dcg_drop_mv, schematic | dcg_drop_mv, extracted | share, schematic | share, extracted |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 25.17 | 25.17 | 0.4904 | 0.4850 |
-| ss, 1.08 V, -20 C | 49.18 | 49.18 | 0.4911 | 0.4861 |
-| ff, 1.32 V, 105 C | 18.70 | 18.70 | 0.4874 | 0.4816 |
+| tt, 1.2 V, 27 C | 25.17 | 25.17 | 0.4904 | 0.4849 |
+| ss, 1.08 V, -20 C | 49.18 | 49.18 | 0.4911 | 0.4860 |
+| ff, 1.32 V, 105 C | 18.70 | 18.70 | 0.4874 | 0.4815 |
+
+The extracted figures are from `signoff run signoff/vtc_core.toml -j 3` at 06:41 on 2026-12-23.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | zero errors |
 | LVS, Magic and netgen | 26 devices and 8 ports match |
 | Area | 2276.9 um2 (63.6 um by 35.8 um) |
-| Extracted wiring | 126.4 fF, of which 43.8 fF on X |
+| Extracted wiring | 129.0 fF, of which 45.5 fF on X |
 
-The drop is set by the devices alone, because only capacitance is extracted, and it stays 0.8 mV
-inside the row at ss. The share at tt puts about 81 fF on X beyond the eight units on the
-extracted layout against 40 fF on the schematic, within the 100 fF budget. Of the 43.8 fF of
-wiring on X, 15.2 fF goes to VDD and 9.0 fF to C2B. The array sets the area, and the devices fill
+The drop is set by the devices alone, because only capacitance is extracted. It stays 0.8 mV
+inside the row at ss, and the 1.1 mV of the wiring above leaves 0.3 mV less than that. The share
+at tt puts about 81 fF on X beyond the eight units on the extracted layout against 40 fF on the
+schematic, within the 100 fF budget. Of the 45.5 fF of wiring on X, 15.7 fF goes to VDD and
+9.6 fF to C2B. The array sets the area, and the devices fill
 less than half of the space under it.
 
 ## Bias
@@ -176,7 +209,7 @@ less than half of the space under it.
 ![Bias layout](img/bias_layout.png)
 
 The bias is a first cut that matches its schematic and passes the kit's DRC. From the bottom up
-it holds the 29 um rppd resistor that lifts the cascode gate line, the MOS capacitors of that line and
+it holds the 40 um rppd resistor that lifts the cascode gate line, the MOS capacitors of that line and
 of the timer, the gate filter's four MOS capacitors beside its 12 um rppd resistor, the mirror row,
 the cascode row, the enable and mode logic (nfets, then pfets) and the bypass switch of the filter.
 Routing channels of metal2 lanes over metal1 tracks run between the rows, and spines on the left
@@ -185,28 +218,42 @@ D about the reference unit R, where A is a unit steered to ISINK in both modes, 
 in fast mode only and D a dummy tied off to VSS; the cascode row repeats the pattern above it. The
 device sizes and their as, ad, ps and pd are those of the schematic.
 
+The mirror units are 8 um by 4 um and the cascode units 8 um by 0.5 um. The wide mirror units
+need about 0.23 V of drain voltage at ff and 105 C, against 0.32 V for the 3 um units of the
+first cut, and RC sets the mirror drains about 30 mV above that. The cascodes keep the rest of
+the ISINK voltage down to the trip.
+
 The bias testbench sinks the bias current through ISINK from 0.45 V to VDD - 0.05 V in each mode
 and prints the largest change in % of the current at VDD - 0.05 V, which its row holds to 1.5%.
-The figures are from `signoff run signoff/bias.toml` at 14:53 on 2026-12-22, on the extracted
+The figures are from `signoff run signoff/bias.toml -j 3` at 06:38 on 2026-12-23, on the extracted
 layout.
 
 | Corner | fast flat_pct | precise flat_pct |
 |---|---|---|
-| tt, 1.2 V, 27 C | 0.713 | 0.692 |
-| ss, 1.08 V, -20 C | 0.627 | 0.577 |
-| ff, 1.32 V, 105 C | 0.981 | 0.959 |
+| tt, 1.2 V, 27 C | 0.881 | 0.862 |
+| ss, 1.08 V, -20 C | 0.806 | 0.748 |
+| ff, 1.32 V, 105 C | 1.026 | 1.043 |
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | zero errors |
 | LVS, Magic and netgen | match |
-| Area | 6075.8 um2 (75.6 um by 80.9 um) |
-| Extracted wiring | 472.3 fF |
+| Area | 6453.6 um2 (75.6 um by 85.9 um) |
+| Extracted wiring | 500.5 fF |
 
 The area is twenty times the 300 um2 of the plan, because the MOS capacitors of the reference, the
-timer and the gate filter (about 6.7 pF in all) and the 3 um by 4 um mirror units that the noise
-row needed were drawn as they are, with routing channels between rows. Nothing was placed under
-another block.
+timer and the gate filter (about 6.7 pF in all) and the mirror units were drawn as they are, with
+routing channels between rows. Nothing was placed under another block.
+
+## Sink path operating point
+
+`make sink-probe` runs the first 0.1 V conversion of the vtc testbench in fast mode and the
+second in precise mode, with the extracted core, bias and detector and the isolbox capacitor, and
+prints the sink current at a tenth into the ramp and at the trip (where the detector's second
+stage crosses VDD/2), as the vtc testbench takes them. For every sink path device it prints the
+region, Vds, the model's saturation voltage (Vdsat), Vgs, Vth and the drain current at both
+instants. PROBE_CORNER (tt, ss or ff), PROBE_SUPPLY and PROBE_SOURCE (extracted or schematic) pick
+the run, and the decks and logs stay in build/probe/. The probe is not part of CI.
 
 ## Planted layout fault
 
