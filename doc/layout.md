@@ -259,6 +259,6 @@ the run, and the decks and logs stay in build/probe/. The probe is not part of C
 
 tests/faults/vtc_core_via_missing.patch, a deliberate test bug, leaves out the via1 that joins the
 dummy's drain strap to the metal2 pad beside the n-well ring of the VTC core. signoff/vtc_core.toml
-lists it as a fault whose LVS must fail, and `signoff run signoff/vtc_core.toml` at 14:39 on
-2026-12-22 reported the fault caught: the layout then has 16 nets against 15, with the dummy's
-drain alone.
+lists it as a fault whose LVS must fail, and `signoff run signoff/vtc_core.toml -j 3` at 06:41 on
+2026-12-23, on the layout with the via arrays, reported the fault caught: the layout then has 16
+nets against 15, with the dummy's drain alone.
