@@ -23,7 +23,7 @@ set devices {
     MN6 nmos 0.5 0.13 1 {bypass_b vss} bypass
     MBN1 nmos 0.5 0.13 1 {bypass vss} enable_b
     MBN2 nmos 0.5 0.13 1 {bypass vss} timer_b
-    MTN nmos 0.15 2 1 {timer vss} gate_ref
+    MTN nmos 0.6 2 1 {timer vss} gate_ref
     MPDI nmos 1 0.13 1 {iref vss} enable_b
     MPDG nmos 0.5 0.13 1 {gate_ref vss} enable_b
     MS3 nmos 1 0.2 6 {drain3 isink drain3 isink drain3 isink drain3} mode_b

@@ -117,20 +117,20 @@ C {lab_pin.sym} 680 -20 0 0 {name=l56 sig_type=std_logic lab=enable_on}
 C {lab_pin.sym} 720 10 0 1 {name=l57 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 720 -20 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {charges the timer while EN is low} 810 -30 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MTN w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MTN w=0.6u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l59 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 680 120 0 0 {name=l60 sig_type=std_logic lab=gate_ref}
 C {lab_pin.sym} 720 150 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {discharges the timer with about 1.5 uA, small gate to spare the reference} 810 110 0 0 0.22 0.22 {}
+T {discharges the timer, a small copy of MRB, so the bypass ends 0.6 to 0.9 us after EN at every corner} 810 110 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=MTC w=8.5u l=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.89p ad=2.89p ps=17.68u pd=17.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 230 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 260 0 0 {name=l64 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 720 290 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 260 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {timer capacitor, bypass lasts 0.3 to 0.4 us} 810 250 0 0 0.22 0.22 {}
+T {timer capacitor} 810 250 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MP5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 370 0 1 {name=l67 sig_type=std_logic lab=vdd}
