@@ -188,7 +188,7 @@ at 0 V, and sweeps X from 0.45 V to VDD - 0.05 V. It prints the largest drop fro
 | ss, 1.08 V, -20 C | 49.18 | 49.18 | 0.4911 | 0.4860 |
 | ff, 1.32 V, 105 C | 18.70 | 18.70 | 0.4874 | 0.4815 |
 
-The extracted figures are from `signoff run signoff/vtc_core.toml -j 3` at 06:41 on 2026-12-23.
+The extracted figures are from `signoff run signoff/vtc_core.toml -j 3` at 07:24 on 2026-12-23.
 
 | Check | Result |
 |---|---|
@@ -225,7 +225,7 @@ the ISINK voltage down to the trip.
 
 The bias testbench sinks the bias current through ISINK from 0.45 V to VDD - 0.05 V in each mode
 and prints the largest change in % of the current at VDD - 0.05 V, which its row holds to 1.5%.
-The figures are from `signoff run signoff/bias.toml -j 3` at 06:38 on 2026-12-23, on the extracted
+The figures are from `signoff run signoff/bias.toml -j 3` at 07:24 on 2026-12-23, on the extracted
 layout.
 
 | Corner | fast flat_pct | precise flat_pct |
@@ -259,6 +259,6 @@ the run, and the decks and logs stay in build/probe/. The probe is not part of C
 
 tests/faults/vtc_core_via_missing.patch, a deliberate test bug, leaves out the via1 that joins the
 dummy's drain strap to the metal2 pad beside the n-well ring of the VTC core. signoff/vtc_core.toml
-lists it as a fault whose LVS must fail, and `signoff run signoff/vtc_core.toml -j 3` at 06:41 on
+lists it as a fault whose LVS must fail, and `signoff run signoff/vtc_core.toml -j 3` at 07:24 on
 2026-12-23, on the layout with the via arrays, reported the fault caught: the layout then has 16
 nets against 15, with the dummy's drain alone.
