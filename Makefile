@@ -39,6 +39,7 @@ test: netlist rtl synth test-measure test-rtl signoff
 test-measure:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_merge.tcl
+	tclsh tests/test_model.tcl
 
 signoff: netlist rtl synth
 	@for config in $(CONFIGS); do \
