@@ -29,7 +29,7 @@ module spotvolt_model (
     real rise[2];
     real noise[2];
     real ring_first[2];
-    real ring_stop[2];
+    real ring_stop[2][2];
     real ring_step[2][10];
     real ring_period[2];
     integer seed;
@@ -58,7 +58,8 @@ module spotvolt_model (
             rise[m] = required({names[m], "_rise"});
             noise[m] = required({names[m], "_noise"});
             ring_first[m] = required({names[m], "_ring_first"});
-            ring_stop[m] = required({names[m], "_ring_stop"});
+            ring_stop[m][0] = required({names[m], "_ring_stop_rise"});
+            ring_stop[m][1] = required({names[m], "_ring_stop_fall"});
             ring_period[m] = 0.0;
             for (int i = 0; i < 10; i++) begin
                 ring_step[m][i] = required($sformatf("%s_ring_step%0d", names[m], i));
@@ -71,20 +72,21 @@ module spotvolt_model (
         noisy = !$test$plusargs("quiet");
     end
 
-    // Ring steps whose edges come before the freeze
-    // Edge 1 carries the start delay, and each later edge follows by the
-    // step of its place in the ring's ten-step cycle.
+    // Ring edges that come before the freeze
+    // Edge 0 carries the start delay, and edge k follows edge k - 1 by the
+    // step of its place in the ring's ten-step cycle. The even edges rise and
+    // the odd ones fall, and each kind freezes after its own delay.
     function automatic int ring_steps(input int m, input real high);
-        real freeze;
+        real earliest;
         real edge_time;
         int periods;
         int count;
-        freeze = high + ring_stop[m];
-        if (freeze < ring_first[m]) return 0;
-        periods = $rtoi((freeze - ring_first[m]) / ring_period[m]);
+        if (ring_first[m] > high + ring_stop[m][0]) return 0;
+        earliest = high + (ring_stop[m][0] < ring_stop[m][1] ? ring_stop[m][0] : ring_stop[m][1]);
+        periods = earliest > ring_first[m] ? $rtoi((earliest - ring_first[m]) / ring_period[m]) : 0;
         count = 10 * periods + 1;
         edge_time = ring_first[m] + periods * ring_period[m];
-        while (edge_time + ring_step[m][count % 10] <= freeze && count < 8191) begin
+        while (count < 8191 && edge_time + ring_step[m][count % 10] <= high + ring_stop[m][count % 2]) begin
             edge_time += ring_step[m][count % 10];
             count++;
         end

@@ -57,6 +57,15 @@ module spotvolt_model_tb;
         end
     end
 
+    // Give up when the words stop coming
+    integer cycles = 0;
+
+    always @(posedge clk) begin
+        cycles++;
+        if (cycles > (inputs.size() + 64) * 32)
+            $fatal(1, "spotvolt_model_tb: %0d words after %0d cycles, %0d expected", words, cycles, inputs.size());
+    end
+
     // Write every valid word, and stop after the last input
     logic captured;
 

@@ -14,7 +14,7 @@ namespace eval model {
 
     # Tight integration for the short block runs
     variable spice_options "method=gear reltol=1e-4"
-    variable max_step 1n
+    variable max_step 200p
     variable runs 0
 }
 
@@ -77,7 +77,7 @@ proc model::front_deck {corner mode supply name} {
         set step [expr {$begin - $length + 5 * $period}]
         lappend points [format %.6g $step] $volts [format %.6g [expr {$step + 1e-9}]] $input
         set volts $input
-        set ring [expr {!$mode || $input >= 0.7 - 1e-9}]
+        set ring [expr {!$mode || $input >= 0.6 - 1e-9}]
         if {$ring} {
             foreach {time from to} [list [expr {$begin + 3.5 * $period}] $level 0 [expr {$begin + ($window_end + 2.5) * $period}] 0 $level] {
                 lappend resets [format %.6g $time] $from [format %.6g [expr {$time + 100e-12}]] $to
@@ -381,25 +381,45 @@ proc model::ring_fit {edge_lists} {
     return [list $first $steps $error]
 }
 
-# Delay from TIN's fall to the freeze of the ring, from conversions {high
-# edges}: each one bounds it between its last edge and the next, as the
-# steps place them. Returns {delay conflict}, the conflict being how far the
-# tightest bounds cross, 0 when they agree.
+# Delays from TIN's fall to the freeze of the ring, for the rising edges
+# (even k, gated by the header) and the falling ones (odd k, gated by the
+# footer), from conversions {high edges}. The last counted edge of each kind
+# bounds the delay of its kind from below, and the first edge not counted
+# bounds that of its kind from above, as the steps place them. An edge after
+# that one is held by the ring's order, not by its delay, and bounds nothing.
+# A kind bounded on one side only is placed a mean step beyond that bound.
+# Returns {rise fall conflict}, the conflict being how far the tightest
+# bounds of a kind cross, 0 when they agree.
 proc model::ring_stop {conversions first steps} {
-    set low -1.0
-    set high 1.0
+    set lows {{} {}}
+    set highs {{} {}}
     foreach conversion $conversions {
         lassign $conversion high_time count
-        set next [placed $first $steps $count]
-        if {$count > 0} {
-            set low [expr {max($low, [placed $first $steps [expr {$count - 1}]] - $high_time)}]
+        for {set k [expr {max(0, $count - 2)}]} {$k < $count} {incr k} {
+            lset lows [expr {$k % 2}] end+1 [expr {[placed $first $steps $k] - $high_time}]
         }
-        set high [expr {min($high, $next - $high_time)}]
+        lset highs [expr {$count % 2}] end+1 [expr {[placed $first $steps $count] - $high_time}]
     }
-    if {$low <= -1.0} {
-        error "ring stop: no conversion counted an edge"
+    set step [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    set delays {}
+    set conflict 0.0
+    foreach kind {0 1} {
+        set kind_lows [lindex $lows $kind]
+        set kind_highs [lindex $highs $kind]
+        if {[llength $kind_lows] && [llength $kind_highs]} {
+            set low [tcl::mathfunc::max {*}$kind_lows]
+            set high [tcl::mathfunc::min {*}$kind_highs]
+            lappend delays [expr {($low + $high) / 2}]
+            set conflict [expr {max($conflict, $low - $high)}]
+        } elseif {[llength $kind_lows]} {
+            lappend delays [expr {[tcl::mathfunc::max {*}$kind_lows] + $step}]
+        } elseif {[llength $kind_highs]} {
+            lappend delays [expr {[tcl::mathfunc::min {*}$kind_highs] - $step}]
+        } else {
+            error "ring stop: no conversion bounds the delay of either kind of edge"
+        }
     }
-    return [list [expr {($low + $high) / 2}] [expr {max(0.0, $low - $high)}]]
+    return [list {*}$delays $conflict]
 }
 
 # Parameters of one mode from a front-end log and its waveforms
@@ -533,13 +553,13 @@ proc model::front {name text} {
         error "$name: no conversion shows where the ring freezes"
     }
     lassign [ring_fit $edge_lists] ring_first steps ring_error
-    lassign [ring_stop $stops $ring_first $steps] ring_stop stop_conflict
+    lassign [ring_stop $stops $ring_first $steps] stop_rise stop_fall stop_conflict
 
     set prefix [expr {$mode ? "precise" : "fast"}]
     set result [dict create supply $supply trip $trip \
         ${prefix}_gain $gain ${prefix}_share $share ${prefix}_lag $lag ${prefix}_linear $linear \
         ${prefix}_square $square ${prefix}_detector $detector ${prefix}_rise $rise \
-        ${prefix}_ring_first $ring_first ${prefix}_ring_stop $ring_stop \
+        ${prefix}_ring_first $ring_first ${prefix}_ring_stop_rise $stop_rise ${prefix}_ring_stop_fall $stop_fall \
         ${prefix}_start_error $start_error ${prefix}_ramp_error $ramp_error ${prefix}_trip_error $trip_error ${prefix}_from_trips $from_trips ${prefix}_slope [expr {-1.0 / $level_linear}] ${prefix}_ring_error $ring_error \
         ${prefix}_stop_conflict $stop_conflict ${prefix}_drift $drift ${prefix}_tripped [llength $delays]]
     for {set i 0} {$i < 10} {incr i} {
@@ -648,7 +668,7 @@ proc model::at_supply {parameters name text} {
 proc model::plusargs {parameters} {
     set names {supply trip}
     foreach mode {fast precise} {
-        foreach name {gain share lag linear square detector rise noise ring_first ring_stop} {
+        foreach name {gain share lag linear square detector rise noise ring_first ring_stop_rise ring_stop_fall} {
             lappend names ${mode}_$name
         }
         for {set i 0} {$i < 10} {incr i} {
@@ -669,9 +689,11 @@ proc model::plusargs {parameters} {
 proc model::run {folder parameters mode inputs noisy seed} {
     variable root
     variable runs
-    set compiled [file join $folder spotvolt_model.vvp]
-    if {![file exists $compiled]} {
-        exec iverilog -g2012 -s spotvolt_model_tb -o $compiled \
+    variable compiled
+    set compiled_path [file join $folder spotvolt_model.vvp]
+    if {![info exists compiled($compiled_path)]} {
+        set compiled($compiled_path) 1
+        exec iverilog -g2012 -s spotvolt_model_tb -o $compiled_path \
             [file join $root model spotvolt_model.sv] [file join $root model spotvolt_model_tb.sv] 2>@1
     }
     incr runs
@@ -687,7 +709,7 @@ proc model::run {folder parameters mode inputs noisy seed} {
     if {!$noisy} {
         lappend arguments +quiet
     }
-    if {[catch {exec vvp -n $compiled {*}$arguments 2>@1} output]} {
+    if {[catch {exec vvp -n $compiled_path {*}$arguments 2>@1} output]} {
         error "the model failed: $output"
     }
     set words {}

@@ -131,19 +131,30 @@ near "ring fit error" $error 0 1e-16
 near "placed edge 3" [model::placed $first $steps 3] [expr {30e-12 + 60e-12 + 40e-12 + 60e-12}] 1e-16
 fails "ring that runs one cycle" {model::ring_fit [list [lrange $edges 0 9]]}
 
-# Freeze, with edges at 30 ps + 50 ps k: 10 edges in 0.51 ns put it between
-# -30 and +20 ps after the fall, 11 edges in 0.53 ns between 0 and +50 ps
+# Freeze, with edges at 30 ps + 50 ps k, even edges rising: 10 edges in
+# 0.51 ns bound the rising edges' delay above -80 ps and below +20 ps and the
+# falling edges' above -30 ps, 11 edges in 0.53 ns the rising edges' above 0
+# and the falling edges' below +50 ps, 12 edges in 0.59 ns the falling
+# edges' above -10 ps
 set uniform [lrepeat 10 50e-12]
-set loose [list 0.51e-9 10]
-set tight [list 0.53e-9 11]
-lassign [model::ring_stop [list $loose $tight] 30e-12 $uniform] stop conflict
-near "ring stop, tighter bound last" $stop 10e-12 1e-16
-lassign [model::ring_stop [list $tight $loose] 30e-12 $uniform] stop conflict
-near "ring stop, tighter bound first" $stop 10e-12 1e-16
+set first_bound [list 0.51e-9 10]
+set second_bound [list 0.53e-9 11]
+set third_bound [list 0.59e-9 12]
+lassign [model::ring_stop [list $first_bound $second_bound $third_bound] 30e-12 $uniform] rise fall conflict
+near "ring stop of rising edges" $rise 10e-12 1e-16
+near "ring stop of falling edges" $fall 20e-12 1e-16
 near "ring stop without conflict" $conflict 0.0 1e-16
-lassign [model::ring_stop [list [list 0.51e-9 10] [list 0.60e-9 10]] 30e-12 $uniform] stop conflict
-near "ring stop conflict" $conflict 40e-12 1e-16
-fails "ring stop with no edge counted" {model::ring_stop {{0.01e-9 0}} 30e-12 $uniform}
+lassign [model::ring_stop [list $third_bound $second_bound $first_bound] 30e-12 $uniform] rise fall conflict
+near "ring stop of rising edges, bounds in reverse" $rise 10e-12 1e-16
+near "ring stop of falling edges, bounds in reverse" $fall 20e-12 1e-16
+
+# 10 edges in 0.40 ns put the rising edges' delay above +30 ps, against the
+# +20 ps above, and leave the falling edges bounded from below only, at +80 ps
+lassign [model::ring_stop [list $first_bound [list 0.40e-9 10]] 30e-12 $uniform] rise fall conflict
+near "ring stop conflict" $conflict 10e-12 1e-16
+near "ring stop of crossing bounds" $rise 25e-12 1e-16
+near "ring stop of a kind bounded from below only" $fall 130e-12 1e-16
+fails "ring stop with no conversion" {model::ring_stop {} 30e-12 $uniform}
 
 # Edges of a small waveform with one stage turning back
 set columns [model::waves [file join $cases model_waves_ring.txt]]
@@ -161,7 +172,7 @@ puts "model: conversions on known parameters"
 set known [dict create supply 1.2 trip 0.5]
 foreach prefix {fast precise} {
     foreach {name value} {gain 0.5 share 0.0 lag 0.0 linear 20e-9 square 0.0 detector 1e-9 rise 0.5e-9
-            noise 0.0 ring_first 30e-12 ring_stop 40e-12} {
+            noise 0.0 ring_first 30e-12 ring_stop_rise 40e-12 ring_stop_fall 40e-12} {
         dict set known ${prefix}_$name $value
     }
     for {set i 0} {$i < 10} {incr i} {
@@ -179,6 +190,15 @@ check "fast word at 0.4 V valid, in range" [expr {[lrange [lindex $words 0] 1 2]
 set words [model::codes $scratch $known 1 {0.4}]
 near "precise code at 0.4 V" [lindex $words 0 0] [expr {4095 - 211}] 0
 
+# Each kind of edge freezes after its own delay: at 10.5 ns high, edge 210
+# (rising, 10.53 ns) counts only with a rising delay above 30 ps
+dict set known fast_ring_stop_rise 0.0
+dict set known fast_ring_stop_fall 45e-12
+near "count with the falling edges' delay longer" [lindex [model::codes $scratch $known 0 {0.4}] 0 0] [expr {4095 - 210}] 0
+dict set known fast_ring_stop_rise 45e-12
+dict set known fast_ring_stop_fall 0.0
+near "count with the rising edges' delay longer" [lindex [model::codes $scratch $known 0 {0.4}] 0 0] [expr {4095 - 211}] 0
+
 # A ramp of 26 ns leaves the fast window of 25 ns, and fits the precise one
 dict set known fast_linear 40e-9
 dict set known precise_linear 40e-9
@@ -191,7 +211,8 @@ dict set known precise_linear 20e-9
 for {set i 0} {$i < 10} {incr i} {
     dict set known precise_ring_step$i [expr {$i % 2 ? 80e-12 : 20e-12}]
 }
-dict set known precise_ring_stop 0.0
+dict set known precise_ring_stop_rise 0.0
+dict set known precise_ring_stop_fall 0.0
 set steps [lmap i {0 1 2 3 4 5 6 7 8 9} {dict get $known precise_ring_step$i}]
 set expected 0
 while {[model::placed 30e-12 $steps $expected] <= 10.5e-9} {
