@@ -40,6 +40,7 @@ test-measure:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_merge.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_probe.tcl
 
 signoff: netlist rtl synth
 	@for config in $(CONFIGS); do \

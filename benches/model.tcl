@@ -48,7 +48,7 @@ proc sndr {folder name values} {
 }
 
 if {[catch {
-    # Run the block decks two at a time, the longest first
+    # Run the block decks four at a time, the longest first
     set decks [list {*}[lrange [model::decks $corner] 0 3] {*}[model::supply_decks $corner] \
         {*}[lrange [model::decks $corner] 4 5]]
     set logs {}

@@ -1,6 +1,6 @@
 # Whole-channel transfer
 
-source [file join [file dirname [info script]] .. scripts channel.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
 
 # Read the corner from the sign-off environment
 set corner [channel::corner transfer]
@@ -13,70 +13,113 @@ for {set i 0} {$i <= 32} {incr i} {
 }
 lappend inputs $supply
 
-# Deck of one mode, with its sample times and first precharge release
-proc prepare {mode} {
-    global supply logic inputs header netlist
+# The precise codes of a nominal run are held to the model, so its precise decks
+# integrate the ring finely enough (design review, F2) and split the inputs into
+# interleaved shares that run side by side. Fast mode and the mismatch samples keep
+# the channel's own tolerance, because their rows read spans and least steps, which
+# that error moves by about 1%.
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+if {$sample} {
+    set shares [dict create 0 1 1 1]
+    set accurate [dict create 0 "" 1 ""]
+} else {
+    set shares [dict create 0 1 1 4]
+    set accurate [dict create 0 "" 1 $channel::accurate]
+}
+
+# Deck of one mode on one share of the inputs, with its sample times and first precharge release
+proc prepare {mode share} {
+    global supply logic inputs header netlist shares accurate
     set period $channel::period
     set length [channel::conversion $mode]
     set blank [expr {$mode ? 6 : 22}]
+    set count [dict get $shares $mode]
 
     # Release RST_N between clock edges; EN and MODE are set from the start
     set release 20e-9
     set start [channel::first_start $release]
 
     # Step the input in cycle 5 of the conversion before, while SIN is open.
-    # The blanked conversions see 0.9 V, whose short ramps keep the ring idle.
+    # The blanked conversions see the supply, whose ramps are the shortest, so
+    # that the ring, which sets the cost of a run, idles until the first word.
     set first [expr {$blank + 2}]
     set steps {}
     set samples {}
-    set index 0
-    foreach input $inputs {
-        set conversion [expr {$first + $index}]
+    set indices {}
+    set probes [list "meas tran first_k2 when v(xdut.pch_b)=[expr {$logic / 2}] rise=1"]
+    set conversion $first
+    for {set index $share} {$index < [llength $inputs]} {incr index $count} {
         set begin [expr {$start + $conversion * $length}]
-        lappend steps [list [expr {$begin - $length + 5 * $period}] $input]
+        lappend steps [list [expr {$begin - $length + 5 * $period}] [lindex $inputs $index]]
 
         # Sample the word well inside its register period
         set window_end [expr {$begin + ($mode ? 20 : 8) * $period}]
         lappend samples [expr {$window_end + $length}]
-        incr index
+        lappend indices $index
+
+        # Mid-scale ramp: TIN high time in the conversion of 0.5 V
+        if {abs([lindex $inputs $index] - 0.5) < 1e-9} {
+            set middle [format %.6g $begin]
+            lappend probes \
+                "meas tran mid_ramp trig v(xdut.tin) val=[expr {$supply / 2}] rise=1 td=$middle targ v(xdut.tin) val=[expr {$supply / 2}] fall=1 td=$middle" \
+                "let mid_ramp_ns = mid_ramp * 1e9" \
+                "echo \"mid_ramp_ns = \$&mid_ramp_ns\""
+        }
+        incr conversion
     }
     set stop [expr {[lindex $samples end] + 1e-9}]
 
-    # Mid-scale ramp: TIN high time in the conversion of 0.5 V
-    set middle [expr {$start + ($first + 17) * $length}]
-    set probes [list \
-        "meas tran first_k2 when v(xdut.pch_b)=[expr {$logic / 2}] rise=1" \
-        "meas tran mid_ramp trig v(xdut.tin) val=[expr {$supply / 2}] rise=1 td=[format %.6g $middle] targ v(xdut.tin) val=[expr {$supply / 2}] fall=1 td=[format %.6g $middle]" \
-        "let mid_ramp_ns = mid_ramp * 1e9" \
-        "echo \"mid_ramp_ns = \$&mid_ramp_ns\""]
-
     set options [dict create header $header netlist $netlist control cosim \
-        stop $stop vin [list 0.9 $steps] rst_n [list 0 [list [list $release 1]]] en {1 {}} \
-        mode [list $mode {}] samples $samples saves "v(xdut.pch_b) v(xdut.tin)" probes $probes]
-    set name [expr {$mode ? "precise" : "fast"}]
-    return [list transfer_$name [channel::deck "spotvolt transfer, $name mode" $options] $samples [expr {$start + 2 * $period}]]
+        stop $stop vin [list $supply $steps] rst_n [list 0 [list [list $release 1]]] en {1 {}} \
+        mode [list $mode {}] samples $samples saves "v(xdut.pch_b) v(xdut.tin)" probes $probes \
+        spice_options [dict get $accurate $mode]]
+    set name transfer_[expr {$mode ? "precise" : "fast"}]
+    if {$count > 1} {
+        append name _$share
+    }
+    set title "spotvolt transfer, [expr {$mode ? "precise" : "fast"}] mode, inputs [join $indices ,]"
+    return [list $name [channel::deck $title $options] $indices $samples [expr {$start + 2 * $period}]]
 }
 
-# Rows {input code valid over} and the mid-scale ramp of one mode from its log
-proc convert {name text samples expected} {
+# Rows {input code valid over} of one mode in input order, and its mid-scale ramp, from its decks' logs
+proc convert {mode decks logs} {
     global logic inputs
+    set ramp ""
+    set codes [dict create]
+    foreach deck $decks {
+        lassign $deck name text indices samples expected
+        set log [dict get $logs $name]
 
-    # Check that the control runs on the expected conversion grid
-    if {![regexp -line {^first_k2\s*=\s*(\S+)} $text -> k2] || ![string is double -strict $k2]} {
-        error "$name: no precharge release found"
+        # Check that the control runs on the expected conversion grid
+        if {![regexp -line {^first_k2\s*=\s*(\S+)} $log -> k2] || ![string is double -strict $k2]} {
+            error "$name: no precharge release found"
+        }
+        if {abs($k2 - $expected) > 1e-9} {
+            error "$name: the first precharge release is at $k2 s, not near $expected s"
+        }
+        if {[regexp -line {^mid_ramp_ns\s*=\s*(\S+)} $log -> value]} {
+            if {![string is double -strict $value]} {
+                error "$name: the mid-scale ramp reads '$value'"
+            }
+            set ramp $value
+        }
+        foreach index $indices word [channel::words $log $samples $logic] {
+            dict set codes $index [lrange $word 1 3]
+        }
     }
-    if {abs($k2 - $expected) > 1e-9} {
-        error "$name: the first precharge release is at $k2 s, not near $expected s"
-    }
-    if {![regexp -line {^mid_ramp_ns\s*=\s*(\S+)} $text -> ramp] || ![string is double -strict $ramp]} {
-        error "$name: no mid-scale ramp measured"
+    if {$ramp eq ""} {
+        error "[expr {$mode ? "precise" : "fast"}] mode: no mid-scale ramp measured"
     }
 
     set rows {}
-    foreach input $inputs word [channel::words $text $samples $logic] {
-        lassign $word time code valid over
+    for {set index 0} {$index < [llength $inputs]} {incr index} {
+        if {![dict exists $codes $index]} {
+            error "no word for input $index"
+        }
+        lassign [dict get $codes $index] code valid over
+        set input [lindex $inputs $index]
         lappend rows [list $input $code $valid $over]
-        channel::say [format "%s %.3f V: code %4d valid %d over %d" $name $input $code $valid $over]
+        channel::say [format "%s %.3f V: code %4d valid %d over %d" [expr {$mode ? "precise" : "fast"}] $input $code $valid $over]
     }
     return [list $rows $ramp]
 }
@@ -96,15 +139,40 @@ proc figures {rows} {
     return [list $step $span [measure::code_at $xs $codes 0.5]]
 }
 
-# Run both modes at once, one ngspice process each
+# Run every deck of both modes at once, one ngspice process each
 if {[catch {
-    lassign [prepare 0] fast_name fast_deck fast_samples fast_k2
-    lassign [prepare 1] precise_name precise_deck precise_samples precise_k2
-    set logs [channel::simulate_together $folder [list $fast_name $fast_deck $precise_name $precise_deck]]
-    lassign [convert $fast_name [dict get $logs $fast_name] $fast_samples $fast_k2] fast fast_ramp
+    set decks [dict create]
+    set jobs {}
+    foreach mode {0 1} {
+        for {set share 0} {$share < [dict get $shares $mode]} {incr share} {
+            set deck [prepare $mode $share]
+            dict lappend decks $mode $deck
+            lappend jobs [lindex $deck 0] [lindex $deck 1]
+        }
+    }
+    # The model's own block runs go beside the channel's decks on a nominal run
+    if {!$sample} {
+        lappend jobs {*}[model::decks $corner]
+    }
+    set logs [channel::simulate_together $folder $jobs]
+    lassign [convert 0 [dict get $decks 0] $logs] fast fast_ramp
     lassign [figures $fast] fast_step fast_span fast_middle
-    lassign [convert $precise_name [dict get $logs $precise_name] $precise_samples $precise_k2] precise precise_ramp
+    lassign [convert 1 [dict get $decks 1] $logs] precise precise_ramp
     lassign [figures $precise] precise_step precise_span precise_middle
+
+    # Model codes on the same inputs with its noise off, against the transistors
+    if {!$sample} {
+        set parameters [model::parameters $logs]
+        foreach mode {0 1} rows [list $fast $precise] {
+            set codes [lmap row $rows {lindex $row 1}]
+            set predicted [lmap word [model::codes $folder $parameters $mode $inputs] {lindex $word 0}]
+            foreach input $inputs code $codes guess $predicted {
+                channel::say [format "model, %s %.3f V: transistors %4d, model %4d" \
+                    [expr {$mode ? "precise" : "fast"}] $input $code $guess]
+            }
+            set error($mode) [measure::model_error_pct $inputs $codes $predicted 0.1 0.9]
+        }
+    }
 } message]} {
     puts stderr "transfer: $message"
     exit 1
@@ -119,3 +187,9 @@ puts "fast_mid_code = $fast_middle"
 puts "precise_mid_code = $precise_middle"
 puts [format "fast_mid_ramp_ns = %.4f" $fast_ramp]
 puts [format "precise_mid_ramp_ns = %.4f" $precise_ramp]
+if {!$sample} {
+    puts [format "model_error_pct = %.4f" [lindex $error(1) 0]]
+    puts [format "fast_model_error_pct = %.4f" [lindex $error(0) 0]]
+    puts [format "model_error_input_v = %.3f" [lindex $error(1) 1]]
+    puts [format "fast_model_error_input_v = %.3f" [lindex $error(0) 1]]
+}

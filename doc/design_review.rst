@@ -295,6 +295,92 @@ The runs that cover each case are recorded below.
        compare codes between runs (model_match, when built) must allow for it.
      - slice runs below
 
+Review of the drawn core
+------------------------
+
+Read from the netlists, layout scripts and extractions of revision 731e47c and its clean-clone
+CI run, with a probe of the sink at ff and 1.08 V, precise whole-channel slices at three
+tolerances, and one reader of the drawn core who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - sink_hold_fast read 6.81% at ff, 105 C and VDD 1.08 V. At the trip of the 0.1 V ramp the
+       fast units' cascode MC3 kept 50 mV against a saturation voltage of 0.165 V, while the
+       3 um by 4 um mirror units kept 0.326 V against their own 0.315 V, so the tails fell 55 mV
+       during the ramp. The cause was the bias point of the cascode line, not the cascode's gain.
+     - serious
+     - The mirror units and their reference are 8 um by 4 um (0.229 V of saturation voltage at ff
+       and 105 C), and a 40 um RC sets their drains about 30 mV above it, so that at the same
+       trip MC3 keeps 0.118 V and the tails fall 33 mV. MTN is 0.6 um wide, so that the filter
+       bypass still ends 0.6 to 0.9 us after EN. The worst change is now 2.09% in fast mode and
+       1.29% in precise mode (ff, 1.32 V). About 0.85% of it is the output conductance of one
+       cascode, and the rest is the cascode line and the tails moving during the ramp, so both
+       rows stay open after three attempts (design failures).
+     - vtc.sink_change_pct and precise_sink_change_pct at tt, ss and ff at 1.08 and 1.32 V;
+       ``make sink-probe`` at ff and ss with VDD 1.08 V (operating points below); noise at every
+       corner; startup at ff (runs below)
+   * - F2
+     - The whole channel's precise codes carried integration error larger than the model_match
+       budget. A precise slice at ss read 3293 to 3829 at the channel's reltol of 1e-3 against
+       3285 to 3827 at 1e-4 and 1e-5 (8 codes, against a budget of 2.7), and at tt 16 codes
+       against 3.9.
+     - serious
+     - The error is the ring's period. The TIN high times of the same slice agree within 3 ps
+       (0.005%) between the tolerances, while the codes move by about 1% of the ring steps
+       counted, and a ring alone at the channel's settings runs 6.5% slow. The charge tolerance
+       of 1e-14 is larger than the few fC that a ring stage moves, so it sets the step. The
+       precise decks of transfer's nominal runs integrate with chgtol 1e-16, which lies within
+       1 code of a converged reference (chgtol 1e-17 and reltol 1e-5, which agree exactly) at
+       tt, ss and ff, and run in four interleaved shares side by side. Fast mode, start-up and
+       the mismatch samples keep the channel's own tolerance.
+     - ``scripts/accuracy_run.tcl`` slices at tt, ss and ff, precise and fast (runs below);
+       transfer.model_error_pct at every corner
+   * - F3
+     - The 80 uA of the sink crossed single TopVia1, via4 and via3 cuts at the island, single
+       via1 to via3 cuts at the p-well tap, and 0.4 um metal3 and metal4 buses, about 57 Ohm
+       (4.6 mV) that a capacitance-only extraction does not see, while dcg_drop read 49.18 mV at ss
+       against 50.
+     - moderate
+     - Via arrays over the whole path, a 1 um X bus, 0.6 um drops and a 0.8 um ISINK bus, about
+       13 Ohm (1.1 mV), worked out by hand beside the row in the layout notes.
+     - ``signoff run signoff/vtc_core.toml`` (DRC, LVS, dcg_drop, the planted via fault); the
+       resistance table of the layout notes
+   * - F4
+     - The isolated p-well of MDCG and MDUM forms 34 to 44 fF from ISINK to VDD with its n-well
+       ring and buried layer, and no run carried it.
+     - minor
+     - A 44 fF capacitor beside the core in spotvolt_analog and in the vtc and noise testbenches,
+       because the kit's Magic extraction rules hold no isolbox device, so neither the extraction
+       nor LVS can carry it in the schematic.
+     - vtc and noise at tt, ss and ff; transfer, startup and power through spotvolt_analog
+   * - F5
+     - Wiring skews C2/(C1+C2) by -0.31% (x to VDD 15.2 fF, x to c2b 9.0 fF extracted).
+     - minor
+     - None yet: a gain error only, which the ramp correction removes. A VSS shield between the
+       x bus and the bottom plates goes in when the core is next drawn.
+     - model.gain_error_before_pct and gain_error_after_pct
+   * - F6
+     - The bias box of 6076 um2 at 731e47c (6454 um2 after F1) held about 1155 um2 of devices,
+       because every row is as wide as the mirror row.
+     - moderate (area)
+     - None in this release: area is reported, not bound. A packed floorplan near 2000 um2 goes
+       in when the bias is next drawn.
+     - bias.area_um2 (row area_bias)
+   * - F7
+     - signoff labels every channel figure "schematic", because input_switch and tdc_ring are
+       still schematics in the same netlist.
+     - note
+     - The README and the datasheet say which blocks each figure simulates as extracted.
+     - the README's table of results
+
 Runs recorded here
 ------------------
 
@@ -410,6 +496,54 @@ Power in two runs (E2)
     moves it to the settled sink), logic 0.3589 mW, total 0.6826 mW against 0.6733 mW with the
     former window (conversions 9 and 10, which ran 26 minutes in CI). The logic reads higher
     because its ring runs longer in conversions 2 and 3.
+
+Integration error of the whole channel (F2)
+    ``tclsh scripts/accuracy_run.tcl CORNER MODE SETTINGS`` converts 0.1, 0.3, 0.5, 0.7 and 0.9 V
+    from conversion 8 (precise) or 24 (fast) after RST_N, with the d_cosim control, the merged
+    extractions of the drawn blocks of revision 731e47c and the schematics of input_switch and
+    tdc_ring, one ngspice for each setting, all at once, on 2026-12-23 from 06:27 with five to
+    eleven ngspice runs on the 8 cores. Each setting adds .option settings to the channel's own
+    (trapezoidal rule, reltol 1e-3, 1 ns largest step). Codes, then ngspice's transient analysis
+    time (wall-clock) and time points:
+
+    ==========================  =======  ==================================  ======  =======
+    corner, mode                setting  codes at 0.1, 0.3, 0.5, 0.7, 0.9 V  time s  points
+    ==========================  =======  ==================================  ======  =======
+    ss, -20 C, 1.08 V, precise  own      3293 3428 3562 3695 3829            198     36,594
+    ss, precise                 c16      3285 3421 3557 3691 3827            576     153,543
+    tt, 27 C, 1.2 V, precise    c16      2702 2897 3093 3289 3485            848     238,227
+    tt, precise                 c17      2701 2897 3093 3289 3485            1269    371,577
+    tt, precise                 r5       2701 2897 3093 3289 3485            1261    327,586
+    ff, 105 C, 1.32 V, precise  c16      2059 2304 2549 2793 3039            1343    338,162
+    ff, precise                 c17      2059 2303 2549 2793 3039            1948    477,222
+    ff, precise                 r5       2059 2303 2549 2793 3039            2245    484,872
+    tt, fast                    own      3743 3791 3839 3889 3937            295     39,089
+    tt, fast                    c16      3739 3787 3837 3885 3935            812     154,856
+    tt, fast                    c17      3738 3787 3837 3885 3935            1134    240,595
+    ==========================  =======  ==================================  ======  =======
+
+    c16 and c17 set chgtol to 1e-16 and 1e-17, r5 sets reltol to 1e-5. At ss the reference is the
+    slice of the review at reltol 1e-4 and 1e-5 (3285 3421 3557 or 3556 3691 3827), which the c16
+    codes match. At tt and ff, c17 and r5 agree exactly, and c16 lies within 1 code of them. The
+    channel's own tolerance reads 8 codes high at ss and 16 to 18 codes high at tt in precise mode,
+    and 2 to 5 codes high in fast mode. The TIN high time of each conversion, measured in the
+    same runs, agrees within 3 ps between the settings at every corner (66.4387 against 66.4417
+    ns at 0.1 V at ss, 75.6963 against 75.6967 ns at ff), so the ramp and the trip are integrated
+    well at every setting and the error is the ring's. A ring alone (tdc_ring with the control's
+    inputs and a 100 ns TIN pulse, written by hand and not kept) reads a step of 54.63 ps at tt
+    with the channel's own settings, 51.61 ps at reltol 1e-4, 51.42 ps at chgtol 1e-16, 51.36 ps
+    at reltol 1e-5 and 51.32 ps at reltol 1e-6 with a 2 ps largest step; alone, it has fewer
+    events around it to hold the step down than in the channel. KLU took the same time and
+    points as the sparse solver on the ss c16 slice (634 s each, side by side from 07:22).
+
+    c16 costs 2.8 to 3.1 times the channel's own tolerance. The precise decks of transfer's
+    nominal runs now integrate with it, in four interleaved shares of the inputs that run side by
+    side, and the blanked conversions ahead of the first word convert the supply, whose ramps are
+    the shortest, so that the ring idles there. In fast mode the channel's own tolerance moves the
+    fast span by 2 codes of 194 and a step of 48 codes by up to 2 (at tt). It moves a least step of
+    4 to 30 codes by about 1% of it, which rounding can show as 1 code, so fast mode, the mismatch
+    samples, start-up and power keep it.
+    Start-up compares codes within one run, and its figures were not rerun at c16.
 
 Time of the whole of CI
     ``bash .ci/run`` on a clean clone of revision 235897d with an empty HOME, started on

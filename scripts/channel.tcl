@@ -8,6 +8,9 @@ namespace eval channel {
     variable edge 100e-12
     variable method trap
     variable max_step 1n
+    # Transfer's codes are held to the model within a few ring steps, so its decks
+    # tighten the charge tolerance below the few fC that a ring stage moves
+    variable accurate "chgtol=1e-16"
 }
 
 # Report progress on stderr, which the sign-off tool does not parse

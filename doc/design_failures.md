@@ -197,3 +197,22 @@ through the floating shared node. Per-stage gating devices keep those paths
 apart. The change was taken back, and the ring keeps one gating pair and one keeper enable pair a
 stage.
 
+
+## Re-biasing the cascode line left one cascode short of 1%
+
+At ff, 105 C and 1.08 V the fast units' cascode kept 50 mV at the trip against 0.165 V, while the
+3 um mirror units kept 0.326 V against 0.315 V. A 20 um RC alone put both in triode (5.2%).
+Mirror units of 8 um by 4 um need 0.229 V, and a 40 um RC sets their drains about 30 mV above that,
+which gave 1.9% at 1.08 V and 2.1% at 1.32 V at ff. At tt and ss with 1.32 V the change rose to
+1.6% and 1.15%, because the mirror keeps less margin there. In DC the bias alone changes by about
+0.85% between the same ISINK levels, and the rest is the cascode line and the tails moving during
+the ramp. Wider steering switches, longer cascodes, more line capacitance and longer mirror units
+did no better. The precise noise at ff went from 0.630 to 0.729 mV. The sizing is kept because it
+takes the worst corner from 6.8% to 2.1%, and both rows stay open.
+
+## The wide mirror held the filter bypass on
+
+MTN, whose gate is the reference's gate, discharged the timer far more slowly once the wider
+mirror units lowered that gate from 0.465 to 0.306 V at ff. The bypass then stayed on to about
+2.3 us at ff, and the precise start-up at ff did not settle by 2.725 us. MTN is now 0.6 um wide,
+and in a run of the bias alone the sink settles to 0.05% by 1.69 to 1.84 us after EN.
