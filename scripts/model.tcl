@@ -12,8 +12,10 @@ namespace eval model {
     # has settled as far as in the channel's first valid words
     variable settle {1.2e-6 1.6e-6}
 
-    # Tight integration for the short block runs
-    variable spice_options "method=gear reltol=1e-4"
+    # Tight integration for the short block runs. The charge tolerance is the
+    # precise transfer's, because the default one lengthens the ring's step by
+    # about 1% (design review, F2).
+    variable spice_options "method=gear reltol=1e-4 $channel::accurate"
     variable max_step 200p
     variable runs 0
 }
@@ -23,9 +25,10 @@ proc model::timing {mode} {
     return [expr {$mode ? {32 20} : {8 8}}]
 }
 
-# Deck of the front end in one mode: input switch, VTC core, bias and detector,
-# with TIN loaded by its wire and the ring, driven with the control's phases
+# Deck of the front end in one mode: the channel's analog top, which loads TIN
+# with its wire and the ring, driven with the control's phases
 proc model::front_deck {corner mode supply name} {
+    variable root
     variable inputs
     variable settle
     variable spice_options
@@ -91,14 +94,10 @@ proc model::front_deck {corner mode supply name} {
     set begin [expr {$first + $count * $length}]
     set stop [expr {$first + ($count + [llength $inputs]) * $length + 4 * $period}]
 
-    # Front end with TIN loaded as in the channel
-    lappend lines "" \
-        "xswitch vin c2b sin sgnd vdd 0 input_switch" \
-        "xcore x c2b pch_b dcg tin isink vdd 0 vtc_core" \
-        "xbias iref isink mode en vdd 0 bias" \
-        "xdetector x start stop tin vdd 0 detector" \
-        "cwire_tin tin 0 15f" \
-        "xring tin ring_rst p0 p1 p2 p3 p4 r0 r3 vdd 0 tdc_ring"
+    # Take the front end from the channel's analog top, so that every load and
+    # capacitor that the channel carries is here too
+    lappend lines ".include \"[file join $root spice spotvolt_analog.spice]\"" "" \
+        "xanalog vin iref pch_b sin sgnd dcg start stop ring_rst en mode tin p0 p1 p2 p3 p4 r0 r3 vdd 0 spotvolt_analog"
 
     # Lone detector held in reset for the trip sweep
     lappend lines "vsweep sweep 0 0" "xtrip sweep 0 vdd tin_alone vdd 0 detector"
@@ -106,10 +105,11 @@ proc model::front_deck {corner mode supply name} {
     lappend lines "" ".control" "set num_threads=1"
     lappend lines "save v(xtrip.trip)" "dc vsweep 0 $level 0.5m" "meas dc trip_v when v(xtrip.trip)=$half"
     lappend lines "echo \"model_trip \$&trip_v\""
-    lappend lines "save v(x) v(tin) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)"
+    set probes "v(xanalog.x) v(tin) v(xanalog.xring.n0) v(xanalog.xring.n1) v(xanalog.xring.n2) v(xanalog.xring.n3) v(xanalog.xring.n4)"
+    lappend lines "save $probes"
     lappend lines [format "tran 10p %.6g %.6g %s" $stop [expr {$begin - 1e-9}] $max_step]
     lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    lappend lines "wrdata $waves v(x) v(tin) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)"
+    lappend lines "wrdata $waves $probes"
     lappend lines [format "echo \"model_front %d %.6g %.6g %d %d %s\"" $mode $supply $period $cycles $window_end $waves]
     lappend lines {*}$plan
     lappend lines "rusage trantime tranpoints" ".endc" ".end"
@@ -120,7 +120,7 @@ proc model::front_deck {corner mode supply name} {
 proc model::waves {path} {
     set rows [split [string trim [measure::slurp $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    set expected {time v(x) v(tin) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)}
+    set expected {time v(xanalog.x) v(tin) v(xanalog.xring.n0) v(xanalog.xring.n1) v(xanalog.xring.n2) v(xanalog.xring.n3) v(xanalog.xring.n4)}
     if {$names ne $expected} {
         error "$path has the columns '$names'"
     }
