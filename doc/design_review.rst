@@ -381,6 +381,33 @@ tolerances, and one reader of the drawn core who had no part in it.
      - The README and the datasheet say which blocks each figure simulates as extracted.
      - the README's table of results
 
+Findings of the model
+---------------------
+
+Found while holding the real-number model to the transistor codes of transfer, with by-hand
+runs of the model's block decks beside one transfer run at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - transfer.model_error_pct read 2.59 %FS at ss (model 14 codes above the transistors at
+       0.1 V in precise mode, 6 at 0.9 V), against 0.5. The model's front-end deck placed the
+       blocks one by one and so left out the 44 fF isolbox capacitor of the analog top (F4), and
+       it integrated the ring at the default charge tolerance, which lengthens its step by about
+       1% (F2).
+     - serious
+     - The front-end deck instantiates spotvolt_analog itself and integrates with chgtol 1e-16,
+       as the precise transfer does. A by-hand rerun of the precise block deck beside the same
+       transfer run reads 0.37 %FS (runs below).
+     - transfer.model_error_pct at tt, ss and ff
+
 Runs recorded here
 ------------------
 
@@ -564,3 +591,29 @@ Time of the whole of CI
     sequences 0.25 us shorter (EN 100 ns earlier, and four clock cycles to spare after the three
     confirming conversions instead of 0.1 us) and the two extra jobs. The 45 minutes asked are
     met, the 30 aimed at are not.
+
+Model against the transistors (M1)
+    ``signoff sim signoff/spotvolt.toml transfer --corner ss --samples 0 -j 5`` on 2026-12-23
+    at 09:00, the merged extractions of the drawn blocks and the schematics of input_switch and tdc_ring,
+    with the model's block decks beside it. Model codes less transistor codes, precise mode, at
+    0.1, 0.3, 0.5, 0.7 and 0.9 V, and model_error_pct:
+
+    ==========================================================  ==============  =========
+    model's block decks                                         model - trans.  error %FS
+    ==========================================================  ==============  =========
+    blocks placed one by one, gear, reltol 1e-4                 14 10 10 9 6    2.59
+    spotvolt_analog (isolbox capacitor), same                   10 7 6 5 3      1.85
+    spotvolt_analog, and chgtol 1e-16, by hand                  2 0 0 1 0       0.37
+    spotvolt_analog, trapezoidal, reltol 1e-3, chgtol 1e-16     4 2 2 1 1       0.74
+    ==========================================================  ==============  =========
+
+    The first run's error was an offset of about 7 codes with a part that grew with the ramp's
+    length, which pointed at the start of x and the ring. The isolbox capacitor moved the
+    precise lag from 1.56 to 1.88 ns, and the charge tolerance shortened the mean ring step of
+    the precise block deck from 82.65 to 81.79 ps. The fast codes of transfer keep the channel's
+    own tolerance, and a model whose fast block deck had the default charge tolerance lay within
+    2 codes of them. The precise block deck takes 272 s of transient analysis at chgtol 1e-16
+    against 136 s before. The first row comes from a run of the same bench with its mismatch
+    samples earlier that day. The by-hand rows rerun only the precise block deck of the second
+    run, and compare the model that it gives with that run's transistor codes.
+

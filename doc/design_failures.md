@@ -216,3 +216,12 @@ MTN, whose gate is the reference's gate, discharged the timer far more slowly on
 mirror units lowered that gate from 0.465 to 0.306 V at ff. The bypass then stayed on to about
 2.3 us at ff, and the precise start-up at ff did not settle by 2.725 us. MTN is now 0.6 um wide,
 and in a run of the bias alone the sink settles to 0.05% by 1.69 to 1.84 us after EN.
+
+## The model's block deck was not the channel's front end
+
+The model's front-end deck placed the input switch, the VTC core, the bias, the detector and the
+ring one by one, so it left out the 44 fF isolbox capacitor that the analog top carries on
+ISINK, and it integrated the ring at the default charge tolerance. Its precise codes at ss then
+sat 14 codes above the transistors at 0.1 V and 6 codes above at 0.9 V (2.59 %FS against 0.5).
+The deck now instantiates spotvolt_analog and integrates at chgtol 1e-16, as the precise
+transfer does, which gives 0.37 %FS in a by-hand rerun at ss.
