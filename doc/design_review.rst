@@ -407,6 +407,18 @@ runs of the model's block decks beside one transfer run at ss.
        as the precise transfer does. A by-hand rerun of the precise block deck beside the same
        transfer run reads 0.37 %FS (runs below).
      - transfer.model_error_pct at tt, ss and ff
+   * - M2
+     - model.fast_sndr_db read 38.9 dB at ss against 40, limited by quantisation, and every
+       precise code of the model bench's ramp was odd. When EN of tdc_ring fell, the header line
+       RUN_B was cut 106 ps after it and the footer line RUN, one inverter later, 198 ps after it
+       (ss). A stage caught rising at the header cut was pulled back by its keeper, so the ring
+       froze almost only after a falling edge and every second step was lost.
+     - serious
+     - Both lines pass two stages after the NAND: two inverters to RUN_B, and an always-on
+       transmission gate ahead of the RUN inverter. The footer is now cut 2 to 13 ps after the
+       header at every corner, within a quarter step, and the ring holds both kinds of state for
+       about a step each (runs below).
+     - model.fast_sndr_db at tt, ss and ff; ring at every corner; the planted ring pull-up fault
 
 Runs recorded here
 ------------------
@@ -616,4 +628,25 @@ Model against the transistors (M1)
     against 136 s before. The first row comes from a run of the same bench with its mismatch
     samples earlier that day. The by-hand rows rerun only the precise block deck of the second
     run, and compare the model that it gives with that run's transistor codes.
+
+Freeze of the ring (M2)
+    A by-hand sweep, not kept, of 88 (ss, tt) or 96 (ff) copies of the tdc_ring schematic, reset and
+    started together with the ring bench's loads, with EN of each copy falling one eighth of a step
+    after the one before (10, 6 and 4 ps), reads each copy's frozen state and the times after EN's
+    fall at which RUN_B rises and RUN falls through VDD/2. One ngspice ran each corner on 2026-12-23
+    between 08:40 and 10:26, 20 to 40 minutes of one core each. Hold is the mean
+    time over which a state is held, after a rising and after a falling edge:
+
+    ============  ======  ================  ================  ===================
+    corner        step    cut before, ps    cut after, ps     hold after, ps
+    ============  ======  ================  ================  ===================
+    ss, -20 C     81.7    106 and 198       188 and 201       20/142 to 78/86
+    tt, 27 C      51.4    77 and 136        126 and 133       11/93 to 48/54
+    ff, 105 C     37.3    58 and 100        92 and 95         7/67 to 32/42
+    ff, -20 C     34.8    59 and 98         91 and 94         7/62 to 30/39
+    ============  ======  ================  ================  ===================
+
+    The cut columns give the header and then the footer. ``signoff sim signoff/spotvolt.toml
+    ring`` at ss and at ff after the change read steps of 82.66 ps (ss, -20 C) and 36.35 ps
+    (ff, -20 C) and no lost divider edges, so the step did not move.
 

@@ -225,3 +225,13 @@ ISINK, and it integrated the ring at the default charge tolerance. Its precise c
 sat 14 codes above the transistors at 0.1 V and 6 codes above at 0.9 V (2.59 %FS against 0.5).
 The deck now instantiates spotvolt_analog and integrates at chgtol 1e-16, as the precise
 transfer does, which gives 0.37 %FS in a by-hand rerun at ss.
+
+## The ring froze after falling edges only
+
+The ring's footer line RUN was one inverter behind its header line RUN_B, so when EN fell the
+gating nfets were cut about one step after the gating pfets (92 ps later at ss). A stage that was
+half way up at the header cut was pulled back by its keeper, so the ring froze almost only in the
+state after a falling edge, and the converter resolved every second step. The fast-mode SNDR of
+the model at ss read 38.9 dB against 40. Both lines now pass two stages after the NAND, two
+inverters to RUN_B and an always-on transmission gate ahead of the RUN inverter, so the footer is
+cut within a quarter step of the header at every corner.
