@@ -627,7 +627,11 @@ Model against the transistors (M1)
     2 codes of them. The precise block deck takes 272 s of transient analysis at chgtol 1e-16
     against 136 s before. The first row comes from a run of the same bench with its mismatch
     samples earlier that day. The by-hand rows rerun only the precise block deck of the second
-    run, and compare the model that it gives with that run's transistor codes.
+    run, and compare the model that it gives with that run's transistor codes. With both
+    changes in the bench, ``signoff sim ... transfer --samples 0`` read model_error_pct 0.2066 at
+    ff (09:30) and 0.2564 at tt (10:21), and fast_model_error_pct 2.92 and 2.06, because the fast
+    transfer decks keep the channel's own tolerance (F2). These runs came before the ring change
+    of M2.
 
 Freeze of the ring (M2)
     A by-hand sweep, not kept, of 88 (ss, tt) or 96 (ff) copies of the tdc_ring schematic, reset and
@@ -648,5 +652,10 @@ Freeze of the ring (M2)
 
     The cut columns give the header and then the footer. ``signoff sim signoff/spotvolt.toml
     ring`` at ss and at ff after the change read steps of 82.66 ps (ss, -20 C) and 36.35 ps
-    (ff, -20 C) and no lost divider edges, so the step did not move.
+    (ff, -20 C) and no lost divider edges, so the step did not move. ``signoff sim
+    signoff/spotvolt.toml model`` read precise and fast SNDR of 48.27 and 37.75 dB at ss before
+    the change (09:10) and 51.64 and 43.42 dB after it (10:37), and 50.80 and 46.72 dB at ff after
+    it (10:53). The same run at ss on a copy with the planted ring pull-up fault read 40.99 and
+    29.18 dB. The stage-2 pull-up that the fault lengthens doubles the precise block deck's mean
+    step (153.9 ps), so the fault is caught by both SNDR rows.
 
