@@ -659,3 +659,25 @@ Freeze of the ring (M2)
     29.18 dB. The stage-2 pull-up that the fault lengthens doubles the precise block deck's mean
     step (153.9 ps), so the fault is caught by both SNDR rows.
 
+
+Sink at the trip (F1)
+    ``make sink-probe`` at ff, 105 C and at ss, -20 C, with VDD 1.08 V and the extracted core,
+    bias and detector of this revision with the isolbox capacitor, on 2026-12-23 at 11:40, prints
+    every sink path device at the trip of the 0.1 V ramp. Vds against Vdsat in volts, with the
+    probe of revision 731e47c in the fast column before the change:
+
+    ===============================  ==================  ==============  ==============
+    device, corner                   fast, before        fast, after     precise, after
+    ===============================  ==================  ==============  ==============
+    MC3 (fast cascode), ff           0.050 / 0.165       0.118 / 0.157   0.343 / 0.153
+    MB3 (fast mirror unit), ff       0.326 / 0.315       0.255 / 0.229   0.271 / 0.229
+    MC1 (precise cascode), ff                            0.140 / 0.156   0.156 / 0.156
+    MB1 (precise mirror unit), ff                        0.257 / 0.229   0.260 / 0.229
+    MC3, ss                                              0.153 / 0.109
+    MB3, ss                                              0.227 / 0.162
+    ===============================  ==================  ==============  ==============
+
+    The change of the sink current from a tenth into the ramp to the trip reads 1.93% (fast) and
+    1.20% (precise) at ff, and -0.95% and 0.93% at ss. Every mirror unit keeps its saturation
+    voltage with 26 mV or more to spare at ff and 65 mV at ss, and the fast cascode at ff is left
+    39 mV short of its own at the trip, where it still sets about 0.85% of the change.
