@@ -681,3 +681,16 @@ Sink at the trip (F1)
     1.20% (precise) at ff, and -0.95% and 0.93% at ss. Every mirror unit keeps its saturation
     voltage with 26 mV or more to spare at ff and 65 mV at ss, and the fast cascode at ff is left
     39 mV short of its own at the trip, where it still sets about 0.85% of the change.
+
+Time of the whole of CI with accurate codes and the model
+    ``bash .ci/run`` on a clean clone of revision 4672a8f with an empty HOME, started on
+    2026-12-23 at 11:22, passed in 5232 s (87.2 minutes; 601 minutes of user CPU time, read by
+    ``time``), against 2305 s on 235897d. The bias, detector and vtc_core configurations end
+    SIGNOFF PASS and the channel's SIGNOFF OPEN. Transient analysis time summed over each job's
+    decks (wall-clock, with 20 to 26 ngspice runs on the 8 cores for most of the run), in
+    seconds: transfer 18305 (tt), 14040 (ss) and 21584 (ff) for the nominal runs with their model
+    block runs, 4727 to 5100 for each mismatch sample; start-up 4542, 3327 and 5143; model 2479,
+    1710 and 1875; power 1699. The faults took 844 s after the rows. Transfer takes about three
+    quarters of the time, so the 45 minutes asked, and the 60 allowed for accurate codes, are
+    not met.
+

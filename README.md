@@ -38,48 +38,58 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` on a clean clone of revision 235897d with
-an empty HOME, started on 2026-12-23 at 01:32 (38 minutes), which ran transfer, vtc, noise, ring
-and startup at tt, ss and ff, the four mismatch samples of transfer and power at tt, and the
-sign-off runs of the drawn blocks. Transfer, vtc, noise, startup and power simulate the
-extracted VTC core, bias and detector (capacitance only, with the units drawn for matching
-merged into one device each) with the schematics of input_switch and tdc_ring; ring simulates
-the tdc_ring schematic. Startup and transfer use the d_cosim control. Power reads every supply
-with the synthesised control on the kit's transistor-level cells over conversions 2 and 3 after
-reset, where the ramps and the ring run longest, and a d_cosim run of the same circuit moves the
-analog part to the settled sink. Each figure is the worst over the corners and supply ends that
-the row names and that were run. The noise figures are estimates from .noise, because ngspice
-has no periodic noise analysis.
+The figures below come from the run of `bash .ci/run` on a clean clone of revision 4672a8f with
+an empty HOME, started on 2026-12-23 at 11:22, which ran transfer, vtc, noise, ring, startup and
+model at tt, ss and ff, the four mismatch samples of transfer and power at tt, and the sign-off
+runs of the drawn blocks. Transfer, vtc, noise, startup, power and model simulate the extracted
+VTC core, bias and detector (capacitance only, with the units drawn for matching merged into one
+device each) with the schematics of input_switch and tdc_ring; ring simulates the tdc_ring
+schematic. Startup and transfer use the d_cosim control. The precise decks of transfer's nominal
+runs and the model's block runs integrate with chgtol 1e-16, which puts their codes within one
+code of a converged reference (design review, F2). Power reads every supply with the synthesised
+control on the kit's transistor-level cells over conversions 2 and 3 after reset, where the ramps
+and the ring run longest, and a d_cosim run of the same circuit moves the analog part to the
+settled sink. Each figure is the worst over the corners and supply ends that the row names. The
+noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
-| function_typical: fast span | at least 128 codes | 194 | tt | extracted core | met |
-| function: fast span | at least 100 codes | 132 | ss | extracted core | met |
+| function_typical: fast span | at least 128 codes | 193 | tt | extracted core | met |
+| function: fast span | at least 100 codes | 134 | ss | extracted core | met |
 | monotonic_fast: least fast step | at least 1 code | 4 | ss | extracted core | met |
 | monotonic_precise: least precise step | at least 1 code | 16 | ss | extracted core | met |
-| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 6 and 24 | tt, every sample | extracted core | met |
-| model_match | at most 0.5 %FS | no model yet | | | pending |
-| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.163 | ss, 1.08 V | extracted core | met |
-| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.88 | ss, 1.32 V | extracted core | met |
+| monotonic_fast_mismatch, monotonic_precise_mismatch: 4 samples | at least 1 code | 5 and 23 | tt, every sample | extracted core | met |
+| model_match: transfer.model_error_pct | at most 0.5 %FS | 0.256 | tt (0.185 ss, 0.207 ff) | model against extracted core | met |
+| linearity_fast: vtc.inl_pct | at most 1 %FS | 0.176 | ss, 1.08 V | extracted core | met |
+| ramp_fast: vtc.ramp_max_ns | at most 25 ns | 21.94 | ss, 1.32 V | extracted core | met |
 | trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | extracted core | met |
-| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.630 | ff | extracted core | met |
+| noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.729 | ff | extracted core | met |
 | ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
-| first_code_enable: startup.enable_us | at most 2 us | 1.76 | ff, precise mode | extracted core | met |
+| first_code_enable: startup.enable_us | at most 2 us | 1.56 | tt, ss, ff | extracted core | met |
 | first_code_mode: startup.mode_us | at most 2 us | 1.38 | tt, ss, ff | extracted core | met |
-| power_fast: power.total_mw | at most 0.75 mW | 0.683 | tt, 0.1 V | extracted core, synthesised control, d_cosim settling run | met |
-| sndr_precise, sndr_fast, and their stretch rows | at least 48 and 40 dB | no model yet | | | pending |
-| offset, gain error and supply sensitivity | reported | no model yet | | | pending |
+| power_fast: power.total_mw | at most 0.75 mW | 0.693 | tt, 0.1 V | extracted core, synthesised control, d_cosim settling run | met |
+| sndr_precise: model.precise_sndr_db after correction | at least 48 dB | 50.80 (51.67 tt, 51.64 ss) | ff | model | met |
+| sndr_fast: model.fast_sndr_db after correction | at least 40 dB | 43.42 (45.81 tt, 46.72 ff) | ss | model | met |
+| sndr_precise_stretch, sndr_fast_stretch | at least 54 and 44 dB | 50.80 and 43.42 | ff and ss | model | printed, missed |
+| SNDR before correction, precise and fast | reported | 51.13 and 45.45 (tt), 51.06 and 42.68 (ss), 50.16 and 46.21 (ff) dB | | model | reported |
+| offset_before, offset_after | reported | 10.32 and -0.007 %FS (tt), 7.22 and -0.004 (ss), 12.10 and -0.007 (ff) | | model | reported |
+| gain_before, gain_after | reported | -14.11 and 0.011 % (tt), -12.27 and 0.002 (ss), -15.82 and 0.011 (ff) | | model | reported |
+| offset_supply | reported | -1178 mV/V (tt), -1136 (ss), -1178 (ff) | | model | reported |
 | logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
 | flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
-| area_vtc_core, area_bias, area_detector | reported | 2277, 6076, 330 um2 | | drawn layout | reported |
-| ramp_memory (project row) | at most 1 %FS | 0.020 | tt, 1.08 and 1.32 V | extracted core | met |
-| sink_hold_fast (project row) | at most 1 % | 6.81 | ff, 1.08 V | extracted core | missed at tt, ss and ff, pending |
-| sink_hold_precise (project row) | at most 1 % | 2.16 | ff, 1.08 V | extracted core | missed at ff, pending |
-| logic_supply (project row) | at most 0.1 %FS | 0.030 | tt, 1.32 V | extracted core | met |
+| area_vtc_core, area_bias, area_detector | reported | 2277, 6454, 330 um2 | | drawn layout | reported |
+| ramp_memory (project row) | at most 1 %FS | 0.033 | ff | extracted core | met |
+| sink_hold_fast (project row) | at most 1 % | 2.09 | ff, 1.32 V | extracted core | missed at tt, ff and ss with 1.32 V, pending |
+| sink_hold_precise (project row) | at most 1 % | 1.29 | ff, 1.32 V | extracted core | missed at tt, ff and ss with 1.32 V, pending |
+| logic_supply (project row) | at most 0.1 %FS | 0.020 | tt | extracted core | met |
 | ring_dividers (project row) | 0 edges | 0 | every corner, -20 and 105 C | schematic | met |
-| bias_flat (bias) | at most 1.5 % | 0.981 | ff | extracted bias | met, SIGNOFF PASS |
+| bias_flat (bias) | at most 1.5 % | 1.043 | ff | extracted bias | met, SIGNOFF PASS |
 | detector_delay (detector) | at most 1 ns | 0.952 | ss | extracted detector | met, SIGNOFF PASS |
 | dcg_drop (vtc_core) | at most 50 mV | 49.18 | ss | extracted core | met, SIGNOFF PASS |
+
+The offset before correction is read on the ideal line of the charge-sharing converter (x starts
+at VDD less half the input and falls at the ramp's slope at the trip), so it holds the trip, the
+lag and the detector's delay. Offset and gain are read on the precise mode.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The VTC core, the bias and
 the detector end SIGNOFF PASS on their own configurations. The channel's configuration ends
@@ -87,16 +97,19 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
 
 ## Limits of this cut
 
-- The sink current falls by more than 1% between the start of the 0.1 V ramp and the trip at
-  the low supply, worst at ff and 105 C with VDD at 1.08 V (rows sink_hold_fast and
-  sink_hold_precise, project rows, in `signoff/pending`).
-- The bias occupies 6076 um2 and the control about 6000 um2 when synthesised, against 300 and
+- The sink current changes by more than 1% between the start of the 0.1 V ramp and the trip,
+  worst at ff and 105 C with VDD at 1.32 V (rows sink_hold_fast and sink_hold_precise, project
+  rows, in `signoff/pending`). One cascode's output conductance sets about 0.85% of it.
+- The bias occupies 6454 um2 and the control about 6000 um2 when synthesised, against 300 and
   3500 um2 in the plan; area is reported, not bound.
-- The real-number model, the logic testbench, the OpenROAD flow and their rows and faults are not
-  built yet.
-- The whole of CI takes 38 minutes on 8 cores (2305 s on revision 235897d), within the 45
-  minutes asked but above the 30 aimed at. The whole-channel runs (transfer at three corners and
-  four mismatch samples, start-up at three corners and power) set its time.
+- The fast codes of transfer integrate at the channel's own tolerance, which reads about 1% of
+  the ring steps counted high, so the model lies up to 2.5 %FS from them (transfer's
+  fast_model_error_pct, printed and not bound).
+- The logic testbench, the OpenROAD flow and their rows and fault are not built yet.
+- The whole of CI takes 87 minutes on 8 cores (5232 s on revision 4672a8f), above the 45
+  minutes asked and the 60 allowed for accurate codes. The precise transfer decks at chgtol 1e-16,
+  the model's block runs in transfer and model, and the planted ring fault, which reruns the model
+  at every corner, set its time (design review, "Time of the whole of CI").
 
 ## Set-up
 
@@ -117,6 +130,8 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make crossings` | runs vtc, ring and noise at five corner crossings (outside CI, doc/crossings.md) |
 | `make mismatch` | runs vtc and ring on 8 mismatch samples at tt (outside CI, doc/crossings.md) |
 | `make pwell-proof` | draws, checks and matches one nfet in an isolated p-well (doc/layout.md) |
+| `make sink-probe` | prints the operating point of every device of the sink path at the trip of the 0.1 V ramp, for example with `PROBE_CORNER=ff PROBE_SUPPLY=1.08` (outside CI) |
+| `tclsh scripts/accuracy_run.tcl CORNER MODE SETTINGS` | converts a five-input whole-channel slice at several integration settings side by side, to read the integration error of the codes (outside CI) |
 
 `bash .ci/run` does what CI does: it installs what is missing, runs `make test` and prints
 the open items.
@@ -159,6 +174,30 @@ After RST_N, a rising EN or a change of MODE, VALID stays low for 22 fast or 6 p
 conversions while the bias settles. If TIN is still high at the window end, DATA is 0 with
 OVR. If TIN never rises, DATA is 4095 with OVR. Codes are clamped and never wrap.
 
+## Model
+
+`model/spotvolt_model.sv` is a real-number model of the channel for Icarus Verilog, with the
+control's sequence, blanking, clamping, OVR and VALID. At the sampling edge the model takes the
+input, adds a seeded normal sample of the input-referred noise, and converts it with the
+equations below, in which u is the start of x above the trip.
+
+| step | equation | parameters |
+|---|---|---|
+| start of x | x0 = VDD - gain VIN - share | gain (C2 over the total of x), share (the charge-sharing step) |
+| ramp to the trip | t_trip = lag + linear u + square u^2, with u = x0 - trip | lag, linear and square per mode |
+| TIN | TIN falls at t_trip + detector and rose at rise after k4 | detector per mode, rise |
+| ring | edge 0 at ring_first after TIN rises, edge k one step of its place in the ten-step cycle later | ring_first, ring_step0 to ring_step9 |
+| freeze | a rising edge counts if it comes no later than ring_stop_rise after TIN falls, a falling edge no later than ring_stop_fall | ring_stop_rise, ring_stop_fall |
+| word | DATA = 4095 - t, with t the edges counted, clamped, and OVR for a ramp that leaves the window or never starts | |
+
+Every parameter comes from block runs at the corner: the channel's analog top (spotvolt_analog)
+in each mode, driven with the control's phases, with a lone detector swept in DC for the trip,
+and the noise testbench for the noise. The `model` bench makes its own runs, fits a third-order
+correction from code to input on a slow ramp of 4096 inputs, and reads SNDR with numpy on a tone
+of 127 cycles in 8192 words (precise, 77.5 kHz at 5 MS/s) or 32768 words (fast, 77.5 kHz at
+20 MS/s) at -0.5 dBFS. The transfer bench makes the same block runs beside its own decks and
+holds the model's precise codes to the transistors' (model_match).
+
 ## Files
 
 | folder | contents |
@@ -167,7 +206,8 @@ OVR. If TIN never rises, DATA is 4095 with OVR. Codes are clamped and never wrap
 | `layout/` | Magic Tcl scripts of the drawn blocks, and their image scripts |
 | `spice/` | the levels above: spotvolt_analog, spotvolt, and the d_cosim wrapper of the control |
 | `rtl/` | conversion control and its d_cosim wrapper |
-| `benches/` | testbenches: transfer, vtc, noise, ring, startup, power |
+| `model/` | real-number model of the channel and its file-driven testbench |
+| `benches/` | testbenches: transfer, model, vtc, noise, ring, startup, power |
 | `scripts/` | netlisting, synthesis, measurements and by-hand runs |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the open items |
 | `tests/` | tests of the measurements and of the control; `tests/cases/` holds their inputs, `tests/faults/` the planted faults, `tests/crossings/` the crossing and mismatch configurations |
