@@ -18,6 +18,9 @@ namespace eval model {
     variable spice_options "method=gear reltol=1e-4 $channel::accurate"
     variable max_step 200p
     variable runs 0
+
+    # Nodes that the front-end decks write, in the order that model::waves reads
+    variable probes {v(xanalog.x) v(tin) v(xanalog.xring.n0) v(xanalog.xring.n1) v(xanalog.xring.n2) v(xanalog.xring.n3) v(xanalog.xring.n4)}
 }
 
 # Cycles of one conversion and its window end
@@ -33,6 +36,7 @@ proc model::front_deck {corner mode supply name} {
     variable settle
     variable spice_options
     variable max_step
+    variable probes
     set period $channel::period
     lassign [timing $mode] cycles window_end
     set length [expr {$cycles * $period}]
@@ -105,7 +109,6 @@ proc model::front_deck {corner mode supply name} {
     lappend lines "" ".control" "set num_threads=1"
     lappend lines "save v(xtrip.trip)" "dc vsweep 0 $level 0.5m" "meas dc trip_v when v(xtrip.trip)=$half"
     lappend lines "echo \"model_trip \$&trip_v\""
-    set probes "v(xanalog.x) v(tin) v(xanalog.xring.n0) v(xanalog.xring.n1) v(xanalog.xring.n2) v(xanalog.xring.n3) v(xanalog.xring.n4)"
     lappend lines "save $probes"
     lappend lines [format "tran 10p %.6g %.6g %s" $stop [expr {$begin - 1e-9}] $max_step]
     lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
@@ -118,9 +121,10 @@ proc model::front_deck {corner mode supply name} {
 
 # Waveform columns {time x tin n0 n1 n2 n3 n4} from a wrdata file
 proc model::waves {path} {
+    variable probes
     set rows [split [string trim [measure::slurp $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    set expected {time v(xanalog.x) v(tin) v(xanalog.xring.n0) v(xanalog.xring.n1) v(xanalog.xring.n2) v(xanalog.xring.n3) v(xanalog.xring.n4)}
+    set expected [list time {*}$probes]
     if {$names ne $expected} {
         error "$path has the columns '$names'"
     }
