@@ -49,11 +49,11 @@ proc sndr {folder name values} {
 
 if {[catch {
     # Run the block decks four at a time, the longest first
-    set decks [list {*}[lrange [model::decks $corner] 0 3] {*}[model::supply_decks $corner] \
-        {*}[lrange [model::decks $corner] 4 5]]
+    set blocks [model::decks $corner $model::own_options]
+    set decks [list {*}[lrange $blocks 0 3] {*}[model::supply_decks $corner] {*}[lrange $blocks 4 5]]
     set logs {}
-    for {set i 0} {$i < [llength $decks]} {incr i 4} {
-        set logs [dict merge $logs [channel::simulate_together $folder [lrange $decks $i [expr {$i + 3}]]]]
+    for {set i 0} {$i < [llength $decks]} {incr i 8} {
+        set logs [dict merge $logs [channel::simulate_together $folder [lrange $decks $i [expr {$i + 7}]]]]
     }
     set parameters [model::parameters $logs]
     channel::say "model parameters: $parameters"

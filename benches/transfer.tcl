@@ -15,15 +15,16 @@ lappend inputs $supply
 
 # The precise codes of a nominal run are held to the model, so its precise decks
 # integrate the ring finely enough (design review, F2) and split the inputs into
-# interleaved shares that run side by side. Fast mode and the mismatch samples keep
-# the channel's own tolerance, because their rows read spans and least steps, which
-# that error moves by about 1%.
+# two interleaved shares that run side by side. Each share repeats the blanked
+# conversions, so more shares would take CPU time from the other benches. Fast
+# mode and the mismatch samples keep the channel's own tolerance, because their
+# rows read spans and least steps, which that error moves by about 1%.
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 if {$sample} {
     set shares [dict create 0 1 1 1]
     set accurate [dict create 0 "" 1 ""]
 } else {
-    set shares [dict create 0 1 1 4]
+    set shares [dict create 0 1 1 2]
     set accurate [dict create 0 "" 1 $channel::accurate]
 }
 
@@ -152,7 +153,7 @@ if {[catch {
     }
     # The model's own block runs go beside the channel's decks on a nominal run
     if {!$sample} {
-        lappend jobs {*}[model::decks $corner]
+        lappend jobs {*}[model::decks $corner $model::accurate_options]
     }
     set logs [channel::simulate_together $folder $jobs]
     lassign [convert 0 [dict get $decks 0] $logs] fast fast_ramp

@@ -12,10 +12,12 @@ namespace eval model {
     # has settled as far as in the channel's first valid words
     variable settle {1.2e-6 1.6e-6}
 
-    # Tight integration for the short block runs. The charge tolerance is the
-    # precise transfer's, because the default one lengthens the ring's step by
-    # about 1% (design review, F2).
-    variable spice_options "method=gear reltol=1e-4 $channel::accurate"
+    # Integration of the block runs. Those that transfer holds to its precise
+    # codes take the precise transfer's charge tolerance, because the default
+    # one lengthens the ring's step by about 1% (design review, F2). The rest
+    # keep the default, which moves the step, not the SNDR after correction.
+    variable accurate_options "method=gear reltol=1e-4 $channel::accurate"
+    variable own_options "method=gear reltol=1e-4"
     variable max_step 200p
     variable runs 0
 
@@ -30,11 +32,10 @@ proc model::timing {mode} {
 
 # Deck of the front end in one mode: the channel's analog top, which loads TIN
 # with its wire and the ring, driven with the control's phases
-proc model::front_deck {corner mode supply name} {
+proc model::front_deck {corner mode supply name options} {
     variable root
     variable inputs
     variable settle
-    variable spice_options
     variable max_step
     variable probes
     set period $channel::period
@@ -47,7 +48,7 @@ proc model::front_deck {corner mode supply name} {
     set lines [list "* spotvolt model, front end in [expr {$mode ? "precise" : "fast"}] mode at $level V"]
     lappend lines ".include \"[file normalize [dict get $corner header]]\""
     lappend lines ".include \"[file normalize [dict get $corner netlist]]\""
-    lappend lines ".option $spice_options"
+    lappend lines ".option $options"
 
     # Supply, reference and mode
     lappend lines "" "vsupply vdd 0 $level" "iref 0 iref dc 10u" "ven en 0 $level" \
@@ -598,22 +599,25 @@ proc model::noise_deck {corner} {
     return [join $lines \n]
 }
 
-# Decks of the block runs at the corner's supply, as {name text ...}
-proc model::decks {corner} {
+# Decks of the block runs at the corner's supply, as {name text ...}, the
+# precise one integrated with the given options
+proc model::decks {corner precise_options} {
+    variable own_options
     set supply [dict get $corner supply]
     return [list \
-        model_precise [front_deck $corner 1 $supply model_precise] \
-        model_fast [front_deck $corner 0 $supply model_fast] \
+        model_precise [front_deck $corner 1 $supply model_precise $precise_options] \
+        model_fast [front_deck $corner 0 $supply model_fast $own_options] \
         model_noise [noise_deck $corner]]
 }
 
 # Precise-mode front-end decks at the ends of the supply range that differ
 # from the corner's own supply, as {name text ...}
 proc model::supply_decks {corner} {
+    variable own_options
     set decks {}
     foreach {name supply} {model_low 1.08 model_high 1.32} {
         if {abs($supply - [dict get $corner supply]) > 1e-6} {
-            lappend decks $name [front_deck $corner 1 $supply $name]
+            lappend decks $name [front_deck $corner 1 $supply $name $own_options]
         }
     }
     return $decks
