@@ -34,24 +34,46 @@ speed-run: netlist rtl
 	tclsh scripts/speed_run.tcl $(SPEED_BEFORE) gear 50p
 
 # Tests, then the sign-off of every configuration
-test: netlist rtl synth test-measure test-rtl signoff
+test: netlist rtl synth flow test-measure test-rtl signoff
 
 test-measure:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_merge.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_probe.tcl
+	tclsh tests/test_flow.tcl
+	tclsh tests/test_logic.tcl
+	python3 tests/test_plots.py
 
-signoff: netlist rtl synth
-	@for config in $(CONFIGS); do \
+# The drawn blocks' own configurations run beside the channel's, whose benches
+# keep every core busy, and print their logs after it
+BLOCK_CONFIGS := $(filter-out signoff/spotvolt.toml,$(CONFIGS))
+
+signoff: netlist rtl synth flow
+	@mkdir -p build/signoff-logs
+	@for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, beside the channel (build/signoff-logs/$$name.log)"; \
+	    ( signoff run $$config -j 2 >build/signoff-logs/$$name.log 2>&1; echo $$? >build/signoff-logs/$$name.status ) & \
+	done; \
+	echo "signoff run signoff/spotvolt.toml"; \
+	signoff run signoff/spotvolt.toml -j $(JOBS); status=$$?; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	    cat build/signoff-logs/$$name.log; \
+	    [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # Block fragments
 include mk/control.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/logic.mk
+include mk/plots.mk
 
 clean:
 	rm -rf build
