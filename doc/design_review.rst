@@ -420,6 +420,91 @@ runs of the model's block decks beside one transfer run at ss.
        about a step each (runs below).
      - model.fast_sndr_db at tt, ss and ff; ring at every corner; the planted ring pull-up fault
 
+Review of the logic, the flow and the cost of CI
+------------------------------------------------
+
+Found while building the control's testbench and its OpenROAD flow, and while measuring where
+the CPU time of a whole CI run goes, with by-hand runs of the model bench at ss and ff, one
+transfer run at ff and whole-channel slices at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The model bench ran its block decks two at a time, because it took four items of a list of
+       name and text pairs, so its time was the sum of two rounds (157 and 266 s at ss). The
+       planted ring fault reruns that bench at every corner after the rows, where nothing else
+       runs beside it.
+     - moderate
+     - Four decks at a time (eight items). The bench at ff now takes 324 s for its four front-end
+       decks together.
+     - the model bench's log, "took" lines
+   * - K2
+     - Each share of the precise transfer repeats the eight blanked conversions ahead of the first
+       word, so four shares cost about 17% more CPU time than one.
+     - moderate
+     - Two shares. A share at ff takes 2409 to 2448 s of CPU, which still starts and ends inside
+       the channel's sign-off.
+     - transfer at ff (runs below)
+   * - K3
+     - The model bench's block runs integrated at chgtol 1e-16, as transfer's do, and so cost about
+       twice as much, although its rows read SNDR after correction, which a 1% longer ring step does
+       not move.
+     - moderate
+     - The model bench and transfer's fast block run keep reltol 1e-4 at the default charge
+       tolerance. Transfer's precise block run, which model_match reads, keeps chgtol 1e-16. SNDR
+       moves by 0.64 dB at most (runs below).
+     - model.precise_sndr_db and model.fast_sndr_db at tt, ss and ff
+   * - K4
+     - The whole channel's time goes to device evaluation: on a tt precise slice ngspice spent
+       249 of 273 s loading the matrix, with 4.9 Newton iterations a point and 22% of the points
+       rejected. KLU took the same time as the sparse solver (323 and 324 s), reltol 2e-3 took
+       1.28 times less, and chgtol 1e-13 stopped with a time step too small.
+     - moderate
+     - None in this cut. The CI time stays an open item (``speed``) with the cost of each bench.
+     - the open item ``speed``
+   * - L1
+     - 0 V and VDD convert in range with VALID and without OVR (at tt about 2600 and 3770 in
+       precise mode, 3710 and 4007 in fast mode), so the clamping and OVR of the plan's sixth risk
+       are reached only by inputs further out or a faster ring.
+     - moderate
+     - None in the circuit. The testbench reaches OVR with 1.8 V (x starts below the trip, 4095)
+       and -0.6 V (TIN high at the window end, 0), and the clamp with a ring at 0.5 and 0.4 of its
+       step, where 4096 and 5410 steps give 0 with OVR and never a wrapped count.
+     - logic.failures
+   * - L2
+     - With the ring-rate clocks declared from the start of the flow, the clock tree builder took
+       the word logic for clock tree (572 clock nets), and detailed routing ran 26 minutes with
+       about 1,900 violations in its first pass.
+     - serious
+     - The clocks of the counter stages are created once the tree is built, which is then built for
+       CLK alone. The flow routes in 40 s with no violation.
+     - flow.route_violations
+   * - L3
+     - The first counter stage's own loop has 14 ps of setup slack at the slow library with the ss
+       ring at 1.32 V, because R0 and the inverted count nets are both clock and data, and the
+       resizer does not touch clock paths.
+     - moderate
+     - None beyond the buffers that placement adds. The row is met. At the slow delays the routed
+       netlist loses counts with the ff ring (37 ps), so the logic bench drives it with the ss ring's
+       step, the period at which the flow times that library.
+     - flow.slack_slow_ns; logic.failures on the netlist with the slow delays
+   * - L4
+     - Icarus annotates the routed netlist's SDF only with -gspecify and -ginterconnect and an
+       explicit -Tmax or -Tmin, reads an escaped dot in a cell name as a hierarchy divider, runs no
+       timing check, and showed no effect of an interconnect delay in a small test.
+     - moderate
+     - The bench copies the netlist and both SDFs with those dots turned into underscores and
+       fails on any SDF error left. The gate-level runs hold the cells' delays, not their setup and
+       hold checks, which the flow's timing covers.
+     - logic.failures; flow.slack_slow_ns and flow.slack_fast_ns
+
 Runs recorded here
 ------------------
 
@@ -694,3 +779,19 @@ Time of the whole of CI with accurate codes and the model
     quarters of the time, so the 45 minutes asked, and the 60 allowed for accurate codes, are
     not met.
 
+Cost of CI by bench
+    CPU time of each ngspice run, read from its subshell's ``times`` (a loaded machine does not
+    stretch it), on 2026-12-23. Model bench, ``signoff sim`` at ss from 15:23, reltol 1e-4 at the
+    default charge tolerance: precise 157 s, fast 157 s, 1.32 V 266 s. At ss the figures read
+    51.69 and 42.78 dB (precise and fast SNDR after correction) against 51.64 and 43.42 dB at
+    chgtol 1e-16 in CI, offset before 7.26 against 7.22 %FS, offset supply -1136.5 against
+    -1136 mV/V. At ff from 15:46: precise 324 s, fast 296 s, 1.08 V 202 s, 324 s in all; 50.79 and
+    46.74 dB against 50.80 and 46.72 dB, precise ring step 37.66 against 37.16 ps. Transfer at ff
+    from 15:39, two precise shares at chgtol 1e-16: 2448 and 2409 s, fast 591 s, precise block run
+    715 s, fast block run 266 s, 107 minutes of CPU in all; fast span 239, least steps 7 and 30,
+    model_error_pct 0.2066 (0.2066 in CI with four shares), fast_model_error_pct 0.42 (2.51 in CI,
+    when the fast block run integrated at chgtol 1e-16 and the fast transfer decks did not).
+    Precise slice at tt from 14:59 (``accuracy_run.tcl tt precise``): chgtol 1e-16 837 s and
+    235,649 points for codes 2694 2888 3083 3278 3473, own tolerance 323 s and 57,593 points for
+    2710 2903 3095 3288 3481; the same with KLU 839 and 324 s. From 15:21: reltol 2e-3 278 s
+    and 39,451 points; chgtol 1e-13 alone and with reltol 2e-3 stopped early.

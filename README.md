@@ -8,6 +8,9 @@ transistor-level xschem schematics, and the VTC core, the bias and the detector 
 Magic, so that the channel's rows simulate their extracted netlists. The conversion control is
 synthesisable SystemVerilog that runs inside ngspice through d_cosim.
 
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation and timing, results,
+curves, area, power and the limits of the design.
+
 ## Block diagram
 
 ```
@@ -75,8 +78,11 @@ noise figures are estimates from .noise, because ngspice has no periodic noise a
 | offset_before, offset_after | reported | 10.32 and -0.007 %FS (tt), 7.22 and -0.004 (ss), 12.10 and -0.007 (ff) | | model | reported |
 | gain_before, gain_after | reported | -14.11 and 0.011 % (tt), -12.27 and 0.002 (ss), -15.82 and 0.011 (ff) | | model | reported |
 | offset_supply | reported | -1178 mV/V (tt), -1136 (ss), -1178 (ff) | | model | reported |
-| logic_bench, logic_reset | 0 | no logic bench yet | | | pending |
-| flow_routed, slack_slow, slack_fast, area_logic | 0 | no flow yet | | | pending |
+| logic_bench: logic.failures | 0 | 0 (2805 checks; 5 listed misses, see `signoff/pending`) | RTL, routed netlist with slow and fast delays | control in Icarus | met |
+| logic_reset: logic.unknown_outputs | 0 | 0 | RTL, routed netlist | control in Icarus | met |
+| flow_routed: flow.route_violations | 0 | 0 | | routed control | met |
+| slack_slow, slack_fast | at least 0 ns | 0.0144 and 0.1107 | slow and fast library, 5% derate | routed control | met |
+| area_logic: flow.core_area_um2 | reported | 19670 (cells 8312, 597 cells) | | routed control | reported |
 | area_vtc_core, area_bias, area_detector | reported | 2277, 6454, 330 um2 | | drawn layout | reported |
 | ramp_memory (project row) | at most 1 %FS | 0.033 | ff | extracted core | met |
 | sink_hold_fast (project row) | at most 1 % | 2.09 | ff, 1.32 V | extracted core | missed at tt, ff and ss with 1.32 V, pending |
@@ -105,7 +111,11 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
 - The fast codes of transfer integrate at the channel's own tolerance, which reads about 1% of
   the ring steps counted high, so the model lies up to 2.5 %FS from them (transfer's
   fast_model_error_pct, printed and not bound).
-- The logic testbench, the OpenROAD flow and their rows and fault are not built yet.
+- The routed control's first counter stage has 14 ps of setup slack at the slow library with the
+  ss ring at 1.32 V (design review, L3), and the gate-level runs in Icarus carry the cells'
+  delays without their timing checks (L4).
+- 0 V and VDD convert in range, with VALID and without OVR. OVR and the clamp need inputs further
+  out (design review, L1).
 - The whole of CI takes 87 minutes on 8 cores (5232 s on revision 4672a8f), above the 45
   minutes asked and the 60 allowed for accurate codes. The precise transfer decks at chgtol 1e-16,
   the model's block runs in transfer and model, and the planted ring fault, which reruns the model
@@ -115,7 +125,8 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and
 Icarus Verilog's libvvp, xschem, Magic, KLayout with its Python module, netgen, Icarus Verilog,
-Yosys, Tcl, and the sign-off command `signoff`. The sign-off command is a tool that the project
+Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl, Python 3 with
+numpy, and the sign-off command `signoff`. The sign-off command is a tool that the project
 needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failure stands in `signoff/pending`, and is not a sign-off.
 
@@ -126,6 +137,9 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make layout` | draws the VTC core, the bias and the detector in Magic into build/layout/ |
 | `make merged` | extracts the drawn blocks with `signoff extract` and writes them with their parallel units merged (build/merged/), the netlists that the channel's rows simulate |
 | `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the synthesised control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
+| `make flow` | places and routes the control with the kit's stock OpenROAD flow into build/flow/, with its SDF at the slow and fast libraries |
+| `make logic` | runs the control's testbench and reset test on the RTL and on the routed netlist, as the logic bench does |
+| `make plots` | draws the datasheet's curves and layouts into doc/plots/ from the folders of `signoff sim` runs (installs matplotlib into build/venv) |
 | `make speed-run` | times the same whole-channel slice on this circuit and on an earlier revision (outside CI) |
 | `make crossings` | runs vtc, ring and noise at five corner crossings (outside CI, doc/crossings.md) |
 | `make mismatch` | runs vtc and ring on 8 mismatch samples at tt (outside CI, doc/crossings.md) |
@@ -207,9 +221,10 @@ holds the model's precise codes to the transistors' (model_match).
 | `spice/` | the levels above: spotvolt_analog, spotvolt, and the d_cosim wrapper of the control |
 | `rtl/` | conversion control and its d_cosim wrapper |
 | `model/` | real-number model of the channel and its file-driven testbench |
-| `benches/` | testbenches: transfer, model, vtc, noise, ring, startup, power |
+| `benches/` | testbenches: transfer, model, vtc, noise, ring, startup, power, logic, flow |
 | `scripts/` | netlisting, synthesis, measurements and by-hand runs |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the open items |
 | `tests/` | tests of the measurements and of the control; `tests/cases/` holds their inputs, `tests/faults/` the planted faults, `tests/crossings/` the crossing and mismatch configurations |
-| `mk/` | make fragments: control, layout, crossings |
-| `doc/` | design review table, design failures, layout notes and corner crossings |
+| `flow/` | the OpenROAD flow's settings and the control's constraints |
+| `mk/` | make fragments: control, layout, crossings, flow, logic, plots |
+| `doc/` | datasheet, design review table, design failures, layout notes, corner crossings and plots |

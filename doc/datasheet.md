@@ -101,7 +101,8 @@ k3 and applied again after the capture.
 Every row of the specification is listed with its limit, its worst figure over the corners (tt
 27 C 1.2 V, ss -20 C 1.08 V, ff 105 C 1.32 V) and the supply ends that it names, and where the
 figure comes from. Unless the row says otherwise, the figures come from the clean-clone CI run
-of revision 4672a8f (2026-12-23, 11:22). "Extracted core" means the extracted VTC core, bias and
+of revision 4672a8f (2026-12-23, 11:22), and the logic and flow rows from `signoff sim` runs of
+the logic and flow benches on revision 482b3bd (2026-12-23, 17:46). "Extracted core" means the extracted VTC core, bias and
 detector (capacitance only) with the schematics of input_switch and tdc_ring and the d_cosim
 control. The noise figure is an estimate from .noise, because ngspice has no periodic noise
 analysis.
@@ -128,8 +129,11 @@ analysis.
 | offset before and after correction | reported | 12.10 and -0.007 %FS | ff | model |
 | gain error before and after correction | reported | -15.82 and 0.011 % | ff | model |
 | offset_supply | reported | -1178 mV/V | tt, ff | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | see the open items | | RTL and routed netlist |
-| flow_routed, slack_slow, slack_fast | 0 violations, slack at least 0 | see the open items | | routed control |
+| logic_bench (testbench failures) | 0 | 0 of 2805 checks | RTL, routed netlist with slow and fast delays | control in Icarus |
+| logic_reset (unknown outputs after reset) | 0 | 0 | RTL, routed netlist | control in Icarus |
+| flow_routed (route violations) | 0 | 0 | | routed control |
+| slack_slow, slack_fast (5% derate) | at least 0 ns | 0.014 and 0.111 ns | slow and fast library | routed control |
+| area_logic | reported | 19670 um2 core, 8312 um2 of cells | | routed control |
 | area_vtc_core, area_bias, area_detector | reported | 2277, 6454, 330 um2 | | drawn layout |
 
 The project adds rows of its own: ramp_memory 0.033 %FS (limit 1), logic_supply 0.020 %FS (limit
@@ -162,7 +166,7 @@ and date behind each one.
 | bias (drawn) | 6454 | part of the analog total |
 | detector (drawn) | 330 | part of the analog total |
 | ring and dividers (schematic) | not drawn | part of the analog total |
-| conversion control (routed) | see the open items | logic total |
+| conversion control (routed, 597 cells) | 19670 (8312 of cells) | logic total |
 | channel | | 693 in all (power bench) |
 
 ## Correction
@@ -179,4 +183,9 @@ reads an offset within 0.01 %FS and a gain error within 0.02 % at every corner.
 - Fast mode reaches 43.4 dB SNDR at ss, limited by the ring's step against the ramp, short of
   the 44 dB stretch goal. Precise mode reaches 50.8 dB, limited by noise.
 - The offset follows VDD, so the supply must be quiet or measured.
+- 0 V and VDD still convert in range, with VALID and without OVR. OVR and the clamp are reached
+  only by inputs further out.
+- The control is timed with the ring-rate clocks at twice the ring period at VDD = 1.32 V and
+  -20 C (1.01 ns at the slow library, 0.73 ns at the fast), and its first counter stage has 14 ps
+  of setup slack at the slow library.
 - The whole of CI takes longer than the 45 minutes asked on 8 cores (open item `speed`).

@@ -235,3 +235,18 @@ state after a falling edge, and the converter resolved every second step. The fa
 the model at ss read 38.9 dB against 40. Both lines now pass two stages after the NAND, two
 inverters to RUN_B and an always-on transmission gate ahead of the RUN inverter, so the footer is
 cut within a quarter step of the header at every corner.
+
+## The model bench ran its block decks two at a time
+
+The model bench meant to run its front-end decks four at a time, but it took four items of a list
+of name and text pairs, so it ran two decks, waited, and ran the next two. Its time was the sum of
+two rounds (157 and 266 s at ss), and the planted ring fault, which reruns the bench at every
+corner after the rows, held CI for that long. It now takes eight items, four decks.
+
+## The ring clocks made a clock tree of the word logic
+
+The first flow declared the ring-rate clocks on R0, R3 and the counter stages from the start.
+The clock tree builder then took every register that the counts feed for a clock sink, and
+built 572 clock nets with their routing rules, and detailed routing ran 26 minutes with about
+1,900 violations in its first pass. The counter stages' clocks are now created once the tree is
+built for CLK, and the flow routes in 40 s with no violation.
