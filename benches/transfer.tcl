@@ -15,16 +15,17 @@ lappend inputs $supply
 
 # The precise codes of a nominal run are held to the model, so its precise decks
 # integrate the ring finely enough (design review, F2) and split the inputs into
-# two interleaved shares that run side by side. Each share repeats the blanked
-# conversions, so more shares would take CPU time from the other benches. Fast
-# mode and the mismatch samples keep the channel's own tolerance, because their
-# rows read spans and least steps, which that error moves by about 1%.
+# four interleaved shares that run side by side. Two shares save the CPU time of
+# the blanked conversions that each share repeats, but a share at ff then runs
+# alone at the end of CI for about half an hour. Fast mode and the mismatch
+# samples keep the channel's own tolerance, because their rows read spans and
+# least steps, which that error moves by about 1%.
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 if {$sample} {
     set shares [dict create 0 1 1 1]
     set accurate [dict create 0 "" 1 ""]
 } else {
-    set shares [dict create 0 1 1 2]
+    set shares [dict create 0 1 1 4]
     set accurate [dict create 0 "" 1 $channel::accurate]
 }
 

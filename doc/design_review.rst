@@ -449,8 +449,9 @@ transfer run at ff and whole-channel slices at tt.
      - Each share of the precise transfer repeats the eight blanked conversions ahead of the first
        word, so four shares cost about 17% more CPU time than one.
      - moderate
-     - Two shares. A share at ff takes 2409 to 2448 s of CPU, which still starts and ends inside
-       the channel's sign-off.
+     - None kept. With two shares a share at ff takes 2409 to 2448 s of CPU, and in the CI run of
+       482b3bd the two ran alone on the 8 cores for the last part of the channel's sign-off, so the
+       precise transfer is back at four shares.
      - transfer at ff (runs below)
    * - K3
      - The model bench's block runs integrated at chgtol 1e-16, as transfer's do, and so cost about
