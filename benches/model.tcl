@@ -49,7 +49,7 @@ proc sndr {folder name values} {
 
 if {[catch {
     # Run the block decks four at a time, the longest first
-    set blocks [model::decks $corner $model::own_options]
+    set blocks [model::decks $corner]
     set decks [list {*}[lrange $blocks 0 3] {*}[model::supply_decks $corner] {*}[lrange $blocks 4 5]]
     set logs {}
     for {set i 0} {$i < [llength $decks]} {incr i 8} {

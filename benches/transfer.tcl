@@ -154,7 +154,7 @@ if {[catch {
     }
     # The model's own block runs go beside the channel's decks on a nominal run
     if {!$sample} {
-        lappend jobs {*}[model::decks $corner $model::accurate_options]
+        lappend jobs {*}[model::decks $corner]
     }
     set logs [channel::simulate_together $folder $jobs]
     lassign [convert 0 [dict get $decks 0] $logs] fast fast_ramp

@@ -458,9 +458,9 @@ transfer run at ff and whole-channel slices at tt.
        twice as much, although its rows read SNDR after correction, which a 1% longer ring step does
        not move.
      - moderate
-     - The model bench and transfer's fast block run keep reltol 1e-4 at the default charge
-       tolerance. Transfer's precise block run, which model_match reads, keeps chgtol 1e-16. SNDR
-       moves by 0.64 dB at most (runs below).
+     - None kept. At reltol 1e-4 and the default charge tolerance the model bench's SNDR moved by
+       0.64 dB at most at ss and ff by hand (runs below), but the CI run of 482b3bd read a fast SNDR
+       of 40.71 dB at tt against 45.81 dB at chgtol 1e-16, so every block run keeps chgtol 1e-16.
      - model.precise_sndr_db and model.fast_sndr_db at tt, ss and ff
    * - K4
      - The whole channel's time goes to device evaluation: on a tt precise slice ngspice spent

@@ -12,12 +12,10 @@ namespace eval model {
     # has settled as far as in the channel's first valid words
     variable settle {1.2e-6 1.6e-6}
 
-    # Integration of the block runs. Those that transfer holds to its precise
-    # codes take the precise transfer's charge tolerance, because the default
-    # one lengthens the ring's step by about 1% (design review, F2). The rest
-    # keep the default, which moves the step, not the SNDR after correction.
+    # Integration of the block runs. The charge tolerance is the precise
+    # transfer's, because the default one lengthens the ring's step by about 1%
+    # (design review, F2) and moved the fast SNDR at tt from 45.8 to 40.7 dB (K3).
     variable accurate_options "method=gear reltol=1e-4 $channel::accurate"
-    variable own_options "method=gear reltol=1e-4"
     variable max_step 200p
     variable runs 0
 
@@ -599,25 +597,24 @@ proc model::noise_deck {corner} {
     return [join $lines \n]
 }
 
-# Decks of the block runs at the corner's supply, as {name text ...}, the
-# precise one integrated with the given options
-proc model::decks {corner precise_options} {
-    variable own_options
+# Decks of the block runs at the corner's supply, as {name text ...}
+proc model::decks {corner} {
+    variable accurate_options
     set supply [dict get $corner supply]
     return [list \
-        model_precise [front_deck $corner 1 $supply model_precise $precise_options] \
-        model_fast [front_deck $corner 0 $supply model_fast $own_options] \
+        model_precise [front_deck $corner 1 $supply model_precise $accurate_options] \
+        model_fast [front_deck $corner 0 $supply model_fast $accurate_options] \
         model_noise [noise_deck $corner]]
 }
 
 # Precise-mode front-end decks at the ends of the supply range that differ
 # from the corner's own supply, as {name text ...}
 proc model::supply_decks {corner} {
-    variable own_options
+    variable accurate_options
     set decks {}
     foreach {name supply} {model_low 1.08 model_high 1.32} {
         if {abs($supply - [dict get $corner supply]) > 1e-6} {
-            lappend decks $name [front_deck $corner 1 $supply $name $own_options]
+            lappend decks $name [front_deck $corner 1 $supply $name $accurate_options]
         }
     }
     return $decks
