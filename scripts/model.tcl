@@ -30,10 +30,11 @@ proc model::timing {mode} {
 
 # Deck of the front end in one mode: the channel's analog top, which loads TIN
 # with its wire and the ring, driven with the control's phases
-proc model::front_deck {corner mode supply name options} {
+proc model::front_deck {corner mode supply name} {
     variable root
     variable inputs
     variable settle
+    variable accurate_options
     variable max_step
     variable probes
     set period $channel::period
@@ -46,7 +47,7 @@ proc model::front_deck {corner mode supply name options} {
     set lines [list "* spotvolt model, front end in [expr {$mode ? "precise" : "fast"}] mode at $level V"]
     lappend lines ".include \"[file normalize [dict get $corner header]]\""
     lappend lines ".include \"[file normalize [dict get $corner netlist]]\""
-    lappend lines ".option $options"
+    lappend lines ".option $accurate_options"
 
     # Supply, reference and mode
     lappend lines "" "vsupply vdd 0 $level" "iref 0 iref dc 10u" "ven en 0 $level" \
@@ -599,22 +600,20 @@ proc model::noise_deck {corner} {
 
 # Decks of the block runs at the corner's supply, as {name text ...}
 proc model::decks {corner} {
-    variable accurate_options
     set supply [dict get $corner supply]
     return [list \
-        model_precise [front_deck $corner 1 $supply model_precise $accurate_options] \
-        model_fast [front_deck $corner 0 $supply model_fast $accurate_options] \
+        model_precise [front_deck $corner 1 $supply model_precise] \
+        model_fast [front_deck $corner 0 $supply model_fast] \
         model_noise [noise_deck $corner]]
 }
 
 # Precise-mode front-end decks at the ends of the supply range that differ
 # from the corner's own supply, as {name text ...}
 proc model::supply_decks {corner} {
-    variable accurate_options
     set decks {}
     foreach {name supply} {model_low 1.08 model_high 1.32} {
         if {abs($supply - [dict get $corner supply]) > 1e-6} {
-            lappend decks $name [front_deck $corner 1 $supply $name $accurate_options]
+            lappend decks $name [front_deck $corner 1 $supply $name]
         }
     }
     return $decks
