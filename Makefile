@@ -24,8 +24,8 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist_cell.tcl
 demo: netlist rtl
 	tclsh scripts/demo.tcl
 
-# Capture timing on the synthesised control, outside CI
-capture-run: netlist rtl synth
+# Capture timing on the flow's routed control, outside CI
+capture-run: netlist rtl build/flow/spotvolt_ctrl.spice
 	tclsh scripts/capture_run.tcl
 
 # Cost of one whole-channel slice against an earlier revision, outside CI
@@ -43,6 +43,7 @@ test-measure:
 	tclsh tests/test_probe.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_logic.tcl
+	tclsh tests/test_netlist.tcl
 	python3 tests/test_plots.py
 
 # The drawn blocks' own configurations run beside the channel's, whose benches

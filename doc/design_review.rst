@@ -470,6 +470,32 @@ transfer run at ff and whole-channel slices at tt.
      - moderate
      - None in this cut. The CI time stays an open item (``speed``) with the cost of each bench.
      - the open item ``speed``
+   * - K5
+     - The precise decks of transfer's nominal runs carry the largest share of CI's CPU time, and
+       nearly all of it goes to the running ring: on a tt precise slice at chgtol 1e-16, 88% of
+       the written time points fall while TIN is high, 223 a ns (11 a ring step), against 48 a ns
+       at the channel's own tolerance, and an idle conversion takes about 35 points a clock cycle,
+       14 of them after each clock edge's breakpoints.
+     - moderate
+     - None kept. chgtol 3e-16 takes 18 to 21% less CPU time and reads the codes of chgtol 1e-17
+       within 1 code at tt and ss, but 2 codes high at ff, against the 1.6 codes that a third of
+       the budget allows there. chgtol 1e-15 takes 26% less and reads 2 codes high at tt. Gear
+       takes 55% more points at the own tolerance and reads up to 5 codes further off than the
+       trapezoidal rule, and gear at chgtol 1e-16 takes 27% more CPU time than the trapezoidal rule
+       there and reads 2 codes high; a maximum order of 3 for gear gives the same time points as
+       order 2.
+     - accuracy slices at tt, ss and ff (runs below)
+   * - K6
+     - The model's block runs (gear, reltol 1e-4, chgtol 1e-16, 200 ps largest step) cost about
+       as much as the precise transfer at their corner: 2253 s of CPU for the model bench's four
+       front-end decks at tt, with 2250 time points a clock cycle while the ring runs (18 a ring
+       step) and 31 a cycle elsewhere, set by the 200 ps step.
+     - moderate
+     - None in this cut. The block runs set the model's ring step, which model_match holds to the
+       transistors within a fraction of a code per hundred steps, and a ring integrated alone
+       carries a larger error at a given tolerance than inside the channel (F2), so they keep
+       their settings.
+     - the model bench at tt (runs below)
    * - L1
      - 0 V and VDD convert in range with VALID and without OVR (at tt about 2600 and 3770 in
        precise mode, 3710 and 4007 in fast mode), so the clamping and OVR of the plan's sixth risk
@@ -779,6 +805,49 @@ Time of the whole of CI with accurate codes and the model
     1710 and 1875; power 1699. The faults took 844 s after the rows. Transfer takes about three
     quarters of the time, so the 45 minutes asked, and the 60 allowed for accurate codes, are
     not met.
+
+Integration of the precise decks (K5)
+    Five-input precise slices as ``scripts/accuracy_run.tcl CORNER precise SETTINGS`` runs them
+    (0.1 to 0.9 V from conversion 8, d_cosim control, the merged extractions of the drawn blocks
+    of revision 870fb7b and the schematics of input_switch and tdc_ring), from a by-hand copy of
+    that script that also wrote TIN at every time point and took a method among the settings,
+    the two additions that the script now has. They ran on 2026-12-23 from 21:46 (tt) and 22:13
+    (ss and ff), seven to ten ngspice runs on the 8 cores. CPU time from each run's ``times``,
+    time points, and Newton iterations a point:
+
+    =================  ========  ==================================  =====  =======  =====
+    corner             setting   codes at 0.1, 0.3, 0.5, 0.7, 0.9 V  CPU s  points   it/pt
+    =================  ========  ==================================  =====  =======  =====
+    tt, 27 C, 1.2 V    own       2710 2903 3095 3288 3481            375    57,593   4.88
+    tt                 c15       2695 2890 3084 3279 3474            765    153,332  3.72
+    tt                 c3        2694 2889 3083 3278 3473            841    176,950  3.48
+    tt                 c16       2694 2888 3083 3278 3473            1031   235,649  3.23
+    tt                 c17       2693 2888 3083 3278 3473            1488   366,797  3.01
+    tt                 gear      2715 2907 3099 3291 3483            512    89,202   4.27
+    tt                 gear c16  2695 2889 3084 3279 3474            1306   321,261  3.04
+    ss, -20 C, 1.08 V  c3        3284 3419 3554 3689 3824            514    112,423  3.40
+    ss                 c16       3284 3419 3554 3689 3824            648    151,548  3.19
+    ss                 c17       3284 3419 3554 3689 3824            848    210,785  3.00
+    ff, 105 C, 1.32 V  c3        2052 2294 2536 2777 3020            1194   258,759  3.45
+    ff                 c16       2051 2293 2535 2777 3019            1410   329,529  3.19
+    ff                 c17       2051 2292 2534 2776 3019            1863   466,097  3.00
+    =================  ========  ==================================  =====  =======  =====
+
+    c15, c3, c16 and c17 set chgtol to 1e-15, 3e-16, 1e-16 and 1e-17 on the trapezoidal rule;
+    gear replaces it. CPU time follows the Newton iterations (1.33 to 1.37 ms each at tt at every
+    setting), not the time points. c16 and c17 agree within 1 code at every corner, so c17 is the
+    reference. Gear with a maximum order of 3 took the same 89,202 points as gear. Of the tt
+    runs' written points, 71% fall while TIN is high at the own tolerance (48 a ns of TIN high
+    time) and 88% at c16 (223 a ns); between ramps the run takes about 35 points a clock cycle,
+    most of them in the ten or so steps that follow each breakpoint of the clock's edges.
+
+Model bench at tt (K6)
+    ``signoff sim signoff/spotvolt.toml model --corner tt --samples 0 -j 4`` on 2026-12-23 from
+    22:12, beside six to nine other ngspice runs: precise 553 s of CPU and 120,398 time points,
+    fast 557 s and 118,546, 1.08 V 411 s and 89,522, 1.32 V 732 s and 160,501; SNDR after
+    correction 51.669 dB (precise) and 45.812 dB (fast), as in the CI run of 482b3bd at tt. In
+    the precise deck's written points, a conversion whose ring is held takes about 1,790 points
+    (31 a clock cycle, the 200 ps largest step), and one that measures the ring 13,000 to 19,000.
 
 Cost of CI by bench
     CPU time of each ngspice run, read from its subshell's ``times`` (a loaded machine does not

@@ -36,3 +36,7 @@ $(FLOW_PRODUCTS) &: $(FLOW_INPUTS)
 	        { tail -20 $(FLOW_DIR)/sdf_$$corner.log; exit 1; }; \
 	done
 	@echo "flow: done, products in $(FLOW_DIR)"
+
+# The routed netlist on the kit's transistor-level cells, for make capture-run
+$(FLOW_DIR)/spotvolt_ctrl.spice: $(FLOW_DIR)/spotvolt_ctrl.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $@

@@ -6,6 +6,8 @@ source [file join [file dirname [info script]] channel.tcl]
 # Each setting runs the same five-input slice in its own folder, all at once.
 # OPTIONS are .option settings with commas for spaces, for example
 # r4=reltol=1e-4 or c16=chgtol=1e-16,reltol=1e-3; an empty one is the channel's own.
+# A method=NAME among them replaces the channel's trapezoidal rule. Each run also
+# writes TIN at every time point, to tell the points of the running ring from the rest.
 set settings [lassign $argv corner mode]
 if {[llength $settings] == 0 || $mode ni {fast precise}} {
     puts stderr "usage: tclsh scripts/accuracy_run.tcl tt|ss|ff fast|precise NAME=OPTIONS ..."
@@ -68,16 +70,50 @@ foreach setting $settings {
         error "setting '$setting' is not NAME=OPTIONS"
     }
     set options [string map {, " "} $options]
+    set method $channel::method
+    if {[regexp {(?:^|\s)method=(\w+)} $options -> method]} {
+        regsub {(?:^|\s)method=\w+} $options {} options
+    }
     set deck [dict create header [file join $folder header.spice] netlist $cells control cosim \
         stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode [list $precise {}] samples $samples \
-        saves "v(xdut.tin)" probes $probes spice_options $options]
+        saves "v(xdut.tin)" probes [concat $probes [list "wrdata ${name}_tin.txt v(xdut.tin)"]] \
+        spice_options [string trim $options] method $method]
     lappend jobs $name [channel::deck "spotvolt accuracy slice, $corner, $mode mode, $name: $options" $deck]
 }
 set logs [channel::simulate_together $folder $jobs]
 
 # Codes and cost of every setting
-puts [format "%-8s %s  %9s %9s" setting [join [lmap input $inputs {format %6.3f $input}] " "] analysis_s points]
+# Written time points while TIN is high, the total TIN high time and the points per ns of it
+proc profile {path half} {
+    set high 0
+    set low 0
+    set width 0.0
+    set previous ""
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        lassign [regexp -all -inline {\S+} $line] time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "$path: unreadable line '$line'"
+        }
+        if {$value > $half} {
+            incr high
+            if {$previous ne ""} {
+                set width [expr {$width + $time - $previous}]
+            }
+        } else {
+            incr low
+        }
+        set previous $time
+    }
+    close $handle
+    if {$high + $low == 0} {
+        error "$path holds no time points"
+    }
+    return [list $high $low [expr {$width * 1e9}]]
+}
+
+puts [format "%-8s %s  %9s %6s %9s %10s %10s" setting [join [lmap input $inputs {format %6.3f $input}] " "] analysis_s cpu_s points tin_high_ns points_per_ns]
 set ramps {}
 foreach {name deck} $jobs {
     set log [dict get $logs $name]
@@ -87,7 +123,14 @@ foreach {name deck} $jobs {
             error "$name: no $label in the log"
         }
     }
-    puts [format "%-8s %s  %9.1f %9d" $name [join [lmap code $codes {format %6d $code}] " "] $seconds $points]
+    set cpu unknown
+    set times [split [string trim [measure::slurp [file join $folder $name.times]]] \n]
+    if {[regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
+        set cpu [format %.0f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+    }
+    lassign [profile [file join $folder ${name}_tin.txt] $half] high low width
+    puts [format "%-8s %s  %9.1f %6s %9d %10.1f %10.1f" $name [join [lmap code $codes {format %6d $code}] " "] \
+        $seconds $cpu $points $width [expr {$high / $width}]]
     set times {}
     for {set index 0} {$index < [llength $inputs]} {incr index} {
         if {![regexp -line "^tin$index\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {

@@ -1,4 +1,4 @@
-# Capture timing run on the synthesised control
+# Capture timing run on the flow's routed control, on the kit's transistor-level cells
 
 source [file join [file dirname [info script]] channel.tcl]
 
@@ -37,7 +37,7 @@ foreach corner $corners {
     set saves [lmap node $nodes {string cat v(xdut. $node )}]
     set probes [list "wrdata ring.txt [join $saves]"]
     set options [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \
-        control gates stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
+        control routed stop [expr {[lindex $samples end] + 1e-9}] vin [list 0.9 $steps] \
         rst_n [list 0 [list [list $release 1]]] en {1 {}} mode {0 {}} samples $samples \
         saves [join $saves] probes $probes]
     if {$extra ne ""} {

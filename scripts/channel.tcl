@@ -9,7 +9,9 @@ namespace eval channel {
     variable method trap
     variable max_step 1n
     # Transfer's codes are held to the model within a few ring steps, so its decks
-    # tighten the charge tolerance below the few fC that a ring stage moves
+    # tighten the charge tolerance below the few fC that a ring stage moves.
+    # 3e-16 saves about a fifth of the CPU time but reads 2 codes from chgtol
+    # 1e-17 at ff, and 1e-15 reads 2 codes off at tt (design review, K5)
     variable accurate "chgtol=1e-16"
 }
 
@@ -97,7 +99,8 @@ proc channel::input_pwl {start steps} {
     return "pwl([join $points { }])"
 }
 
-# Files that define the control: the d_cosim wrapper or the synthesised netlist
+# Files that define the control: the d_cosim wrapper, the synthesised netlist or
+# the flow's routed netlist, both of them on the kit's transistor-level cells
 proc channel::control_files {control} {
     variable root
     switch -- $control {
@@ -107,6 +110,10 @@ proc channel::control_files {control} {
         }
         gates {
             set files [list [file join $root build synth spotvolt_ctrl.spice]]
+            set needed [lindex $files 0]
+        }
+        routed {
+            set files [list [file join $root build flow spotvolt_ctrl.spice]]
             set needed [lindex $files 0]
         }
         default {
@@ -145,7 +152,8 @@ proc channel::deck {title options} {
     }
     # Integrate with the whole channel's own method, which overrides the header's
     # The synthesised control stalls the trapezoidal rule on CLK, so it keeps gear
-    set method [expr {[dict get $options control] eq "gates" ? "gear" : $channel::method}]
+    set cells [expr {[dict get $options control] in {gates routed}}]
+    set method [expr {$cells ? "gear" : $channel::method}]
     if {[dict exists $options method]} {
         set method [dict get $options method]
     }
@@ -154,7 +162,7 @@ proc channel::deck {title options} {
     lappend lines ".option method=$method$extra"
 
     # KLU runs the few thousand transistors of the synthesised control more than twice as fast
-    if {[dict get $options control] eq "gates"} {
+    if {$cells} {
         lappend lines ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
         lappend lines ".option klu"
     }

@@ -1,6 +1,10 @@
 # Gate-level netlist to SPICE
 #
 # Usage: tclsh scripts/verilog_to_spice.tcl build/synth/spotvolt_ctrl.v build/synth/spotvolt_ctrl.spice
+#
+# A routed netlist holds the clock tree builder's dummy loads, whose output is
+# left unconnected, so a missing output pin (X, Y, Q or Q_N) is left open and
+# counted; any other missing pin fails.
 
 lassign $argv verilog output
 if {$verilog eq "" || $output eq ""} {
@@ -88,6 +92,8 @@ set instance_pattern {([A-Za-z_][A-Za-z0-9_]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)
 set lines {}
 set counts [dict create]
 set unconnected 0
+set open_outputs 0
+set output_pins {X Y Q Q_N}
 foreach {match cell instance connections} [regexp -all -inline $instance_pattern $text] {
     if {$cell eq "module"} {
         continue
@@ -110,6 +116,9 @@ foreach {match cell instance connections} [regexp -all -inline $instance_pattern
                 set node nc_[incr unconnected]
             }
             lappend nodes $node
+        } elseif {$pin in $output_pins} {
+            lappend nodes nc_[incr unconnected]
+            incr open_outputs
         } else {
             fail "pin $pin of $cell is missing on instance $instance"
         }
@@ -148,4 +157,5 @@ close $fh
 dict for {cell count} $counts {
     puts [format "%5d %s" $count $cell]
 }
+puts "left $open_outputs unconnected outputs open"
 puts "wrote $output with [llength $lines] cells"
