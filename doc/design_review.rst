@@ -849,6 +849,25 @@ Model bench at tt (K6)
     the precise deck's written points, a conversion whose ring is held takes about 1,790 points
     (31 a clock cycle, the 200 ps largest step), and one that measures the ring 13,000 to 19,000.
 
+Time of the whole of CI on revision ada62fe
+    ``bash .ci/run`` on a clean clone of revision ada62fe with an empty HOME, started on
+    2026-12-23 at 22:48, passed in 6376 s (106 minutes; 793 minutes of user CPU time and 5 of
+    system time, read by ``time``), against 5463 s and 625 minutes on 482b3bd with the same
+    benches and integration settings. The rows took 5615 s and the three planted faults, all
+    caught, 631 s after them (398 s on 482b3bd). bias, detector and vtc_core end SIGNOFF PASS,
+    the channel SIGNOFF OPEN with 25 of 27 items, every figure as on 482b3bd. CPU time of the
+    whole-channel ngspice runs, from their ``times``, in minutes: transfer's precise shares 89
+    (tt), 62 (ss) and 115 (ff); its fast decks 27 and its model block runs 68 at the three
+    corners together; the four mismatch samples 125; start-up 37 (tt), 25 (ss) and 46 (ff);
+    the model bench 38 (tt), 25 (ss) and 29 (ff); power 17; 703 in all. The same deck costs
+    more CPU time here than on a lightly loaded machine: a precise share at ff read 1661 to 1768 s
+    against 2409 to 2448 s for a share of twice the inputs by hand, and a mismatch sample's
+    precise deck 1307 to 1431 s against about 1150 s estimated from the slices of K5 at eight
+    runs on the 8 cores; a share of twice the inputs does about 1.7 times the work, so the CI
+    shares cost about a fifth more for it. The load average read 20 to 32 for the first 80
+    minutes. The vtc, noise and ring decks, which the sign-off tool runs itself, were not timed
+    one by one.
+
 Cost of CI by bench
     CPU time of each ngspice run, read from its subshell's ``times`` (a loaded machine does not
     stretch it), on 2026-12-23. Model bench, ``signoff sim`` at ss from 15:23, reltol 1e-4 at the

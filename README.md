@@ -41,8 +41,9 @@ Converter" (IEICE Transactions on Electronics, 2015), sections 2 and 3.
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` on a clean clone of revision 4672a8f with
-an empty HOME, started on 2026-12-23 at 11:22, which ran transfer, vtc, noise, ring, startup and
+The figures below come from the run of `bash .ci/run` on a clean clone of revision ada62fe with
+an empty HOME, started on 2026-12-23 at 22:48 (every figure as in the run of 4672a8f, which this
+table gave before), which ran transfer, vtc, noise, ring, startup and
 model at tt, ss and ff, the four mismatch samples of transfer and power at tt, and the sign-off
 runs of the drawn blocks. Transfer, vtc, noise, startup, power and model simulate the extracted
 VTC core, bias and detector (capacitance only, with the units drawn for matching merged into one
@@ -116,10 +117,12 @@ SIGNOFF OPEN at best, because the rows and parts in `signoff/pending` stand open
   delays without their timing checks (L4).
 - 0 V and VDD convert in range, with VALID and without OVR. OVR and the clamp need inputs further
   out (design review, L1).
-- The whole of CI takes 87 minutes on 8 cores (5232 s on revision 4672a8f), above the 45
-  minutes asked and the 60 allowed for accurate codes. The precise transfer decks at chgtol 1e-16,
-  the model's block runs in transfer and model, and the planted ring fault, which reruns the model
-  at every corner, set its time (design review, "Time of the whole of CI").
+- The whole of CI takes 106 minutes on 8 cores (6376 s and 793 minutes of CPU time on revision
+  ada62fe; 91 minutes on 482b3bd with the same benches), above the 45 minutes asked and the 60
+  allowed for accurate codes. The precise transfer decks at chgtol 1e-16, the mismatch samples,
+  start-up, the model's block runs in transfer and model, and the planted ring fault, which
+  reruns the model at every corner, set its time (design review, K5, K6 and "Time of the whole
+  of CI on revision ada62fe").
 
 ## Set-up
 
@@ -136,7 +139,7 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make test` | runs the measurement and control tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the VTC core, the bias and the detector in Magic into build/layout/ |
 | `make merged` | extracts the drawn blocks with `signoff extract` and writes them with their parallel units merged (build/merged/), the netlists that the channel's rows simulate |
-| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the synthesised control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
+| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the flow's routed control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
 | `make flow` | places and routes the control with the kit's stock OpenROAD flow into build/flow/, with its SDF at the slow and fast libraries |
 | `make logic` | runs the control's testbench and reset test on the RTL and on the routed netlist, as the logic bench does |
 | `make plots` | draws the datasheet's curves and layouts into doc/plots/ from the folders of `signoff sim` runs (installs matplotlib into build/venv) |

@@ -100,9 +100,9 @@ k3 and applied again after the capture.
 
 Every row of the specification is listed with its limit, its worst figure over the corners (tt
 27 C 1.2 V, ss -20 C 1.08 V, ff 105 C 1.32 V) and the supply ends that it names, and where the
-figure comes from. Unless the row says otherwise, the figures come from the clean-clone CI run
-of revision 4672a8f (2026-12-23, 11:22), and the logic and flow rows from `signoff sim` runs of
-the logic and flow benches on revision 482b3bd (2026-12-23, 17:46). "Extracted core" means the extracted VTC core, bias and
+figure comes from. The figures come from the clean-clone CI run of revision ada62fe
+(2026-12-23, 22:48), the logic and flow rows included, and equal those that this table gave
+before from the CI run of 4672a8f and the logic and flow runs of 482b3bd. "Extracted core" means the extracted VTC core, bias and
 detector (capacitance only) with the schematics of input_switch and tdc_ring and the d_cosim
 control. The noise figure is an estimate from .noise, because ngspice has no periodic noise
 analysis.
@@ -188,4 +188,5 @@ reads an offset within 0.01 %FS and a gain error within 0.02 % at every corner.
 - The control is timed with the ring-rate clocks at twice the ring period at VDD = 1.32 V and
   -20 C (1.01 ns at the slow library, 0.73 ns at the fast), and its first counter stage has 14 ps
   of setup slack at the slow library.
-- The whole of CI takes longer than the 45 minutes asked on 8 cores (open item `speed`).
+- The whole of CI takes 106 minutes on 8 cores on revision ada62fe, longer than the 45 minutes
+  asked (open item `speed`).
