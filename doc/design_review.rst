@@ -592,6 +592,21 @@ Capture timing with the ring-rate dividers (C1, D4)
     detector with the wider trip inverter that was later taken back (design failures); the
     detector does not take part in the count.
 
+Capture timing on the routed control (L3, L4)
+    ``make capture-run`` with the control as the flow's routed netlist (597 cells with the clock
+    tree and its five dummy loads, converted by ``scripts/verilog_to_spice.tcl``) on the kit's
+    transistor-level cells, fast mode, conversions 6 to 13 after RST_N, eight inputs from 0.1 to
+    0.9 V, every block from its schematic, gear, on 2026-12-24. A first run of the three corners
+    at once from 00:37 was stopped by mistake at 01:06, before it ended. At ss and -20 C with
+    VDD 1.32 V and VDDD 1.08 V, the script's deck was run by hand from 00:56 at the default
+    tolerance instead of the script's reltol=1e-4 (3572 s of transient analysis, no time step too
+    small) and decoded with ``-decode``: 0 misses in 6 words without OVR, registered 3664, 3705,
+    3777, 3841, 3887 and 3903 at 0.25 to 0.9 V, each equal to the decode of the P0 rises and the
+    frozen phase; 0.1 and 0.2 V end at STOP, as the bias is not settled six conversions after
+    RST_N. tt ran alone from 01:06 (3602 s of transient analysis): 0 misses in 7 words without
+    OVR, registered 3707, 3749, 3780, 3841, 3896, 3935 and 3949 at 0.2 to 0.9 V; 0.1 V is OVR, as
+    on the synthesised netlist. ff and -20 C was not run on the routed netlist.
+
 Logic supply below the analog supply (C2)
     ``signoff sim signoff/spotvolt.toml vtc`` at tt, ss and ff (2026-12-22, 17:42, extracted VTC
     core, bias and detector). With the 0.1 V ramp timed from the ideal DCG source crossing half

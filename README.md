@@ -139,7 +139,7 @@ means that every failure stands in `signoff/pending`, and is not a sign-off.
 | `make test` | runs the measurement and control tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the VTC core, the bias and the detector in Magic into build/layout/ |
 | `make merged` | extracts the drawn blocks with `signoff extract` and writes them with their parallel units merged (build/merged/), the netlists that the channel's rows simulate |
-| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the flow's routed control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, 50 to 110 minutes; the ss corner runs with reltol=1e-4) |
+| `make capture-run` | converts inputs whose ring counts cross the carries into bits 4 and 5 with the flow's routed control on the kit's transistor-level cells, at tt, at ss and -20 C with VDD 1.32 V and VDDD 1.08 V, and at ff and -20 C, and checks each word against the ring's P0 rises and frozen phase (outside CI, about an hour for each corner on the routed netlist; the script runs the ss corner with reltol=1e-4) |
 | `make flow` | places and routes the control with the kit's stock OpenROAD flow into build/flow/, with its SDF at the slow and fast libraries |
 | `make logic` | runs the control's testbench and reset test on the RTL and on the routed netlist, as the logic bench does |
 | `make plots` | draws the datasheet's curves and layouts into doc/plots/ from the folders of `signoff sim` runs (installs matplotlib into build/venv) |
