@@ -123,11 +123,7 @@ foreach {name deck} $jobs {
             error "$name: no $label in the log"
         }
     }
-    set cpu unknown
-    set times [split [string trim [measure::slurp [file join $folder $name.times]]] \n]
-    if {[regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-        set cpu [format %.0f [expr {60 * $um + $us + 60 * $sm + $ss}]]
-    }
+    set cpu [channel::cpu_seconds $folder $name]
     lassign [profile [file join $folder ${name}_tin.txt] $half] high low width
     puts [format "%-8s %s  %9.1f %6s %9d %10.1f %10.1f" $name [join [lmap code $codes {format %6d $code}] " "] \
         $seconds $cpu $points $width [expr {$high / $width}]]

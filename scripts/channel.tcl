@@ -270,18 +270,23 @@ proc channel::simulate_together {folder jobs} {
 
         # Report the time of each run, the cost that a whole CI run adds up.
         # ngspice times its analysis by the wall clock, so runs that share a core read longer.
-        # The second line of the subshell's times is its ngspice's CPU time, which a loaded machine does not stretch
         if {[regexp {Transient analysis time = (\S+)} $text -> seconds] && [regexp {Transient timepoints = (\S+)} $text -> points]} {
-            set cpu "unknown"
-            set times [split [string trim [measure::slurp [file join $folder $name.times]]] \n]
-            if {[regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-                set cpu [format %.0f [expr {60 * $um + $us + 60 * $sm + $ss}]]
-            }
+            set cpu [cpu_seconds $folder $name]
             say [format "ngspice %s: %.0f s of transient analysis, %s s of CPU, %d time points" $name $seconds $cpu $points]
         }
     }
     say [format "ngspice %s took %.0f s" [join [dict keys $logs] {, }] [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $logs
+}
+
+# CPU seconds of one run of simulate_together, or "unknown": the second line of
+# its subshell's times is its ngspice's CPU time, which a loaded machine does not stretch
+proc channel::cpu_seconds {folder name} {
+    set times [split [string trim [measure::slurp [file join $folder $name.times]]] \n]
+    if {[regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
+        return [format %.0f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+    }
+    return unknown
 }
 
 # Header of a by-hand run at one corner of process, supply and temperature
