@@ -122,6 +122,12 @@ Second review
        after the trip, so the mirror stays saturated. X then stops near 0.3 V, below every
        trip.
      - vtc.memory_pct, a row of the project's own, held to 1%
+   * - S4
+     - VALID rises with the sink 0.4 to 1.1% low, so the first valid words read up to 8 codes
+       low, not settled as documented.
+     - moderate
+     - Documents corrected, circuit unchanged.
+     - None. startup times the word within 2 codes.
 
 Review of the first cut
 -----------------------

@@ -69,8 +69,8 @@ noise figures are estimates from .noise, because ngspice has no periodic noise a
 | trip_headroom: vtc.headroom_mv | at least 100 mV | 156.7 | ss | extracted core | met |
 | noise_precise: noise.input_mv, estimate from .noise | at most 0.8 mV rms | 0.729 | ff | extracted core | met |
 | ring_step: ring.step_ps | at most 100 ps | 82.7 | ss, -20 C | schematic | met |
-| first_code_enable: startup.enable_us | at most 2 us | 1.56 | tt, ss, ff | extracted core | met |
-| first_code_mode: startup.mode_us | at most 2 us | 1.38 | tt, ss, ff | extracted core | met |
+| first_code_enable: startup.enable_us, time to the first word flagged valid and within 2 codes of the settled code | at most 2 us | 1.56 | tt, ss, ff | extracted core | met |
+| first_code_mode: startup.mode_us, time to the first word flagged valid and within 2 codes of the settled code | at most 2 us | 1.38 | tt, ss, ff | extracted core | met |
 | power_fast: power.total_mw | at most 0.75 mW | 0.693 | tt, 0.1 V | extracted core, synthesised control, d_cosim settling run | met |
 | sndr_precise: model.precise_sndr_db after correction | at least 48 dB | 50.80 (51.67 tt, 51.64 ss) | ff | model | met |
 | sndr_fast: model.fast_sndr_db after correction | at least 40 dB | 43.42 (45.81 tt, 46.72 ff) | ss | model | met |
@@ -78,7 +78,7 @@ noise figures are estimates from .noise, because ngspice has no periodic noise a
 | SNDR before correction, precise and fast | reported | 51.13 and 45.45 (tt), 51.06 and 42.68 (ss), 50.16 and 46.21 (ff) dB | | model | reported |
 | offset_before, offset_after | reported | 10.32 and -0.007 %FS (tt), 7.22 and -0.004 (ss), 12.10 and -0.007 (ff) | | model | reported |
 | gain_before, gain_after | reported | -14.11 and 0.011 % (tt), -12.27 and 0.002 (ss), -15.82 and 0.011 (ff) | | model | reported |
-| offset_supply | reported | -1178 mV/V (tt), -1136 (ss), -1178 (ff) | | model | reported |
+| offset_supply | reported | -1178 mV/V (tt), -1136 (ss), -1178 (ff), the model's figure, read on the ideal line | | model | reported |
 | logic_bench: logic.failures | 0 | 0 (2805 checks; 5 listed misses, see `signoff/pending`) | RTL, routed netlist with slow and fast delays | control in Icarus | met |
 | logic_reset: logic.unknown_outputs | 0 | 0 | RTL, routed netlist | control in Icarus | met |
 | flow_routed: flow.route_violations | 0 | 0 | | routed control | met |
@@ -187,9 +187,10 @@ cycle of each event, counted from k0, the start of a conversion.
 | window end | 8 | 20 | START and DCG fall, STOP ends a ramp that has not tripped |
 | window end + 2 | 10 | 22 | count and phase are captured, DATA, VALID and OVR are registered |
 
-After RST_N, a rising EN or a change of MODE, VALID stays low for 22 fast or 6 precise
-conversions while the bias settles. If TIN is still high at the window end, DATA is 0 with
-OVR. If TIN never rises, DATA is 4095 with OVR. Codes are clamped and never wrap.
+After RST_N, a rising EN or a change of MODE, VALID rises after 22 fast or 6 precise
+conversions, before the bias has settled, so the first words with VALID read several codes
+low. If TIN is still high at the window end, DATA is 0 with OVR. If TIN never rises, DATA is
+4095 with OVR. Codes are clamped and never wrap.
 
 ## Model
 

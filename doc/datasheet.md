@@ -43,8 +43,8 @@ Voltage-to-Time Converter" (IEICE Transactions on Electronics, 2015), sections 2
 | VALID | output | VDDD logic | the word comes from a complete conversion after blanking |
 | OVR | output | VDDD logic | the input lies outside the range, and DATA is clamped |
 
-The channel must be fed from a quiet analog supply, because the offset follows VDD (about
--1.1 V of input per volt of supply, model bench, offset_supply row).
+The channel must be fed from a quiet analog supply, because the offset follows VDD by more
+than 1 V of input per volt of supply.
 
 ## Operation
 
@@ -54,10 +54,13 @@ the current of the selected mode until the detector trips. The ring runs while T
 freezes when it falls. Two cycles after the window end the control captures the ring-period
 counts and the frozen phase and registers DATA = 4095 - t, where t is the ramp in ring steps.
 
-After RST_N, a rising EN or a change of MODE, VALID stays low for 22 fast or 6 precise
-conversions while the bias settles, and the first valid word follows within 1.56 us of EN and
-1.38 us of a MODE change (startup bench). If TIN is still high at the window end, DATA is 0 with
-OVR. If x starts below the trip, TIN never rises and DATA is 4095 with OVR. Codes never wrap.
+After RST_N, a rising EN or a change of MODE, VALID rises after 22 fast or 6 precise
+conversions, before the bias has settled, so the first words with VALID read several codes low.
+The words are within 2 codes of the settled code by 2 us after EN or a MODE change. The startup
+bench, with an ideal 10 uA source on IREF, gives 1.56 us after EN and 1.38 us after a MODE
+change, and capacitance on IREF can move that word one precise conversion (0.2 us) later. If
+TIN is still high at the window end, DATA is 0 with OVR. If x starts below the trip, TIN never
+rises and DATA is 4095 with OVR. Codes never wrap.
 
 ### Timing of one conversion
 
@@ -120,15 +123,15 @@ analysis.
 | trip_headroom | at least 100 mV | 156.7 | ss | extracted core |
 | noise_precise (estimate from .noise) | at most 0.8 mV rms | 0.729 | ff | extracted core |
 | ring_step | at most 100 ps | 82.66 | ss, -20 C | schematic |
-| first_code_enable | at most 2 us | 1.559 | every corner | extracted core |
-| first_code_mode | at most 2 us | 1.384 | every corner | extracted core |
+| first_code_enable (first word flagged valid and within 2 codes of the settled code) | at most 2 us | 1.559 | every corner | extracted core |
+| first_code_mode (first word flagged valid and within 2 codes of the settled code) | at most 2 us | 1.384 | every corner | extracted core |
 | power_fast | at most 0.75 mW | 0.693 | tt | extracted core, synthesised control |
 | sndr_precise (after correction) | at least 48 dB | 50.80 | ff | model |
 | sndr_fast (after correction) | at least 40 dB | 43.42 | ss | model |
 | sndr_precise_stretch, sndr_fast_stretch | at least 54 and 44 dB | 50.80 and 43.42, missed | ff, ss | model |
 | offset before and after correction | reported | 12.10 and -0.007 %FS | ff | model |
 | gain error before and after correction | reported | -15.82 and 0.011 % | ff | model |
-| offset_supply | reported | -1178 mV/V | tt, ff | model |
+| offset_supply | reported | -1178 mV/V, the model's figure, read on the ideal line | tt, ff | model |
 | logic_bench (testbench failures) | 0 | 0 of 2805 checks | RTL, routed netlist with slow and fast delays | control in Icarus |
 | logic_reset (unknown outputs after reset) | 0 | 0 | RTL, routed netlist | control in Icarus |
 | flow_routed (route violations) | 0 | 0 | | routed control |
